@@ -1,0 +1,175 @@
+=====================================
+etacolumnreadout column readout channel
+=====================================
+
+1. Description
+==============
+
+The channel reads one column of a scintillator-covered 3T pixel array on
+IHP SG13G2. The selected pixel's signal level is sampled on CS+, the pixel
+is reset through its sg13_hv PMOS and its reset level is sampled on CS-.
+During the amplify phase the two column-side plates are joined, so the
+difference of the samples moves onto the feedback capacitors of a fully
+differential OTA at a gain of CS/CF = 2. A pair of COS capacitors shifts
+the output range, so a dark read lands near -0.4 V and a full-scale read
+near +0.4 V differential. The sample-and-hold tracks the OTA during the
+amplify phase and holds the result on 1 pF per side.
+
+The OTA is an inverter-based folded cascode on sg13_lv whose cascode gates
+are driven in feedforward from the opposite half's folding nodes (the
+published circuit, CMOS Fully Differential Feedforward-Regulated Folded
+Cascode Amplifier, section 3.1). Each cascode gate is coupled through a
+cap_cmim capacitor and its DC level is refreshed from a replica while the
+OTA is in reset, which widens the output window beyond that of the direct
+connection. Its bias comes from the common-mode feedback alone, whose
+level shifters compare the averaged output with vcm.
+
+2. Pins
+=======
+
+The channel subcircuit ``channel`` (spice/channel.spice) has the pins below.
+Phases are core-rail logic levels, active high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Type
+     - Function
+   * - col
+     - analog in
+     - Column line, channel end
+   * - vcm
+     - analog in
+     - Common-mode reference, 0.55 V
+   * - hold_p, hold_n
+     - analog out
+     - Held differential output, 1 pF per side
+   * - ota_rst
+     - logic in
+     - OTA in unity-gain reset, CF shorted, cascode gates refreshed
+   * - samp_sig_top, samp_sig
+     - logic in
+     - CS+ top plate to vcm, CS+ bottom plate to col
+   * - samp_rst_top, samp_rst
+     - logic in
+     - CS- top plate to vcm, CS- bottom plate to col
+   * - amp
+     - logic in
+     - CS to the OTA, crowbar, COS switched
+   * - hold_track, hold_rst
+     - logic in
+     - Hold tracks the OTA; hold capacitors shorted differentially
+   * - vdd
+     - supply
+     - Core rail, 1.08 to 1.32 V
+   * - vddpix
+     - supply
+     - Pixel rail, 2.97 to 3.63 V
+   * - vss
+     - supply
+     - Ground
+
+3. Operating conditions
+=======================
+
+The channel holds its figures over the ranges below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Core rail vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Pixel rail vddpix
+     - 2.97
+     - 3.30
+     - 3.63
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Common-mode reference vcm
+     -
+     - 0.55
+     -
+     - V
+   * - Column full scale (reset minus signal)
+     -
+     - 400
+     -
+     - mV
+
+Note that sg13_hv devices see up to 3.63 V at the top of the pixel rail
+range, 10% above the kit's stated 3.3 V maximum. A saturated photodiode puts
+the whole rail across the pixel's source follower, so this cannot be
+designed out. The channel's own drivers add no higher stress.
+
+4. Row timing
+=============
+
+A row lasts 50 cycles of the 50 MHz clock. The sequencer counts cycles
+from the row_start pulse (cycle 0) and asserts each phase during the cycles
+below. Without a row_start it waits in an idle state with only ota_rst high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Phase
+     - Cycles
+     - Use
+   * - ota_rst
+     - 0 to 30, 44 to 49
+     - OTA reset
+   * - samp_sig_top
+     - 1 to 16
+     - CS+ top plate to vcm
+   * - samp_sig
+     - 1 to 17
+     - CS+ bottom plate to col
+   * - pix_rst
+     - 19 to 22
+     - Pixel reset
+   * - samp_rst_top
+     - 19 to 29
+     - CS- top plate to vcm
+   * - samp_rst
+     - 19 to 30
+     - CS- bottom plate to col
+   * - row_next
+     - 31
+     - Row select moves on
+   * - hold_rst
+     - 31
+     - Hold capacitors shorted
+   * - amp
+     - 32 to 42
+     - Amplify
+   * - hold_track
+     - 32 to 41
+     - Hold tracks, opens 200 ns after amp starts
+
+5. Characteristics
+==================
+
+@CHARACTERISTICS@
+
+6. Curves
+=========
+
+The whole-channel read at typical is shown below (schematic, bench
+channel, ``make channel``).
+
+.. image:: channel_read.png

@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# loop_post.py  loop margins from the return ratios of a loop deck
+# ---------------------------------------------------------------------------
+"""Print the phase margin and crossover of each return ratio a loop deck wrote.
+
+The deck writes PREFIX_amp.txt and PREFIX_reset.txt with wrdata (frequency,
+real and imaginary part of T) into the run folder, $SIGNOFF_DIR.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from readout.measure import phase_margin, read_columns
+
+
+def margins(path):
+    freq, real, imag = read_columns(path, 3)
+    return phase_margin(freq, real + 1j * imag)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--prefix", default="loop", help="file prefix written by the deck")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+
+    pm_amp, cross_amp = margins(folder / f"{args.prefix}_amp.txt")
+    pm_reset, cross_reset = margins(folder / f"{args.prefix}_reset.txt")
+
+    print(f"pm_deg = {pm_amp:.2f}")
+    print(f"ugf_mhz = {cross_amp / 1e6:.3f}")
+    print(f"pm_reset_deg = {pm_reset:.2f}")
+    print(f"ugf_reset_mhz = {cross_reset / 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+// ---------------------------------------------------------------------------
+// sequencer.sv  row phase generator of the readout channel
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic row_start,
+    output logic ota_rst,
+    output logic samp_sig_top,
+    output logic samp_sig,
+    output logic pix_rst,
+    output logic samp_rst_top,
+    output logic samp_rst,
+    output logic row_next,
+    output logic hold_rst,
+    output logic amp,
+    output logic hold_track
+);
+
+    localparam logic [5:0] LAST_CYCLE = 6'd49;
+
+    logic       running, running_next;
+    logic [5:0] cycle, cycle_next;
+
+    function automatic logic in_range(input logic [5:0] value,
+                                      input logic [5:0] first,
+                                      input logic [5:0] last);
+        return value >= first && value <= last;
+    endfunction
+
+    // Row counter
+    // The counter stops in idle after the last cycle and only a row_start
+    // starts it again, so no phase is ever asserted without a row. The logic
+    // is written without if statements so that an unknown state stays
+    // unknown in simulation and the reset test can see it.
+    assign running_next = row_start || (running && cycle != LAST_CYCLE);
+    assign cycle_next   = (row_start || !running_next) ? 6'd0 : cycle + 6'd1;
+
+    // Registered phases
+    // Each phase is decoded from the next state, so every output is a flop
+    // and changes only on the clock edge. Releasing rst_n asynchronously is
+    // safe while row_start is low, because idle is its own next state.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running      <= 1'b0;
+            cycle        <= 6'd0;
+            ota_rst      <= 1'b1;
+            samp_sig_top <= 1'b0;
+            samp_sig     <= 1'b0;
+            pix_rst      <= 1'b0;
+            samp_rst_top <= 1'b0;
+            samp_rst     <= 1'b0;
+            row_next     <= 1'b0;
+            hold_rst     <= 1'b0;
+            amp          <= 1'b0;
+            hold_track   <= 1'b0;
+        end else begin
+            running      <= running_next;
+            cycle        <= cycle_next;
+            ota_rst      <= !running_next || in_range(cycle_next, 6'd0,  6'd30)
+                                          || in_range(cycle_next, 6'd44, 6'd49);
+            samp_sig_top <= running_next && in_range(cycle_next, 6'd1,  6'd16);
+            samp_sig     <= running_next && in_range(cycle_next, 6'd1,  6'd17);
+            pix_rst      <= running_next && in_range(cycle_next, 6'd19, 6'd22);
+            samp_rst_top <= running_next && in_range(cycle_next, 6'd19, 6'd29);
+            samp_rst     <= running_next && in_range(cycle_next, 6'd19, 6'd30);
+            row_next     <= running_next && cycle_next == 6'd31;
+            hold_rst     <= running_next && cycle_next == 6'd31;
+            amp          <= running_next && in_range(cycle_next, 6'd32, 6'd42);
+            hold_track   <= running_next && in_range(cycle_next, 6'd32, 6'd41);
+        end
+    end
+
+endmodule

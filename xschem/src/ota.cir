@@ -1,0 +1,82 @@
+* ---------------------------------------------------------------------------
+* ota.cir  feedforward-regulated folded cascode, inverter-based input
+* ---------------------------------------------------------------------------
+.cell ota inp inn outp outn cmfbn cmfbp ota_rst vdd vss
+
+* Half a takes inp and drives outn, half b takes inn and drives outp.
+
+* Input pairs
+M1   tn   cmfbn vss  vss  sg13_lv_nmos w=110u l=0.5u ng=55 ; 46 uA at tt, 2 um fingers as in the cmfbn diode so that the mirror ratio holds
+M2a  d2a  inp   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; 23 uA in moderate inversion, most of the input gm; wider adds more input capacitance than gm
+M2b  d2b  inn   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; twin of M2a
+M4   tp   cmfbp vdd  vdd  sg13_lv_pmos w=12u l=0.3u ng=4   ; 7.6 uA, 3 um fingers as in the cmfbp diode
+M3a  d3a  inp   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; 3.8 uA at low density, so that VSG leaves M4 its 0.1 V at ss, -40 C; body on its source
+M3b  d3b  inn   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; twin of M3a
+
+* Folding sources
+M5a  d3a  cmfbn vss  vss  sg13_lv_nmos w=16u l=0.5u ng=8   ; 6 uA; the small PMOS input current keeps the gds of this node low, which sets most of the gain
+M5b  d3b  cmfbn vss  vss  sg13_lv_nmos w=16u l=0.5u ng=8   ; twin of M5a
+M8a  d2a  cmfbp vdd  vdd  sg13_lv_pmos w=42u l=0.3u ng=14  ; 25 uA; no wider, because its Cgd sees the common-mode swing of d2a and slows cmfbp
+M8b  d2b  cmfbp vdd  vdd  sg13_lv_pmos w=42u l=0.3u ng=14  ; twin of M8a
+
+* Cascodes
+M6a  outn g6a   d3a  vss  sg13_lv_nmos w=12u l=1u ng=6     ; 2.2 uA; 1 um for gm/gds at VDS near 0.17 V, its slow node carries only the PMOS input current
+M6b  outp g6b   d3b  vss  sg13_lv_nmos w=12u l=1u ng=6     ; twin of M6a
+M7a  outn g7a   d2a  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; 2.2 uA; short, since d2a carries most of the signal and sets the nondominant pole
+M7b  outp g7b   d2b  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; twin of M7a
+
+* Feedforward coupling, each gate from the other type's node of the other half
+Cf6a g6a  d2b   cap_cmim w=24.5u l=24.5u                   ; 0.9 pF, 20 times Cgg of M6; the gain falls steeply below k = 0.95
+Cf6b g6b  d2a   cap_cmim w=24.5u l=24.5u                   ; twin of Cf6a
+Cf7a g7a  d3b   cap_cmim w=15.5u l=15.5u                   ; 0.36 pF, 20 times Cgg of M7
+Cf7b g7b  d3a   cap_cmim w=15.5u l=15.5u                   ; twin of Cf7a
+
+* Cascode gate refresh
+* The switches are kept weak on purpose. A strong switch ties each gate to the
+* 50 kOhm replica node around 2 MHz, inside both reset loops, and costs
+* about 10 degrees of common-mode margin. These give a gate a time constant
+* of 0.2 to 0.45 us, enough since only leakage and injection drift need
+* correcting from one row to the next.
+M9n  rst_b ota_rst vss vss sg13_lv_nmos w=0.5u l=0.13u     ; reset inverter, drives four small gates
+M9p  rst_b ota_rst vdd vdd sg13_lv_pmos w=1u l=0.13u       ; twice the NMOS
+M10a g6a  ota_rst vb6  vss  sg13_lv_nmos w=0.15u l=8u      ; refresh, 0.25 to 0.5 MOhm over the corners, 4 fC of channel charge
+M11a g6a  rst_b   vb6  vdd  sg13_lv_pmos w=0.15u l=8u      ; complement, cancels part of the injection
+M10b g6b  ota_rst vb6  vss  sg13_lv_nmos w=0.15u l=8u      ; twin of M10a
+M11b g6b  rst_b   vb6  vdd  sg13_lv_pmos w=0.15u l=8u      ; twin of M11a
+M12a g7a  ota_rst vb7  vss  sg13_lv_nmos w=0.15u l=8u      ; as M10a for the PMOS cascode
+M13a g7a  rst_b   vb7  vdd  sg13_lv_pmos w=0.15u l=8u      ; as M11a
+M12b g7b  ota_rst vb7  vss  sg13_lv_nmos w=0.15u l=8u      ; twin of M12a
+M13b g7b  rst_b   vb7  vdd  sg13_lv_pmos w=0.15u l=8u      ; twin of M13a
+
+* Cascode gate replica
+* The divider puts the NMOS folding node near 0.14 vdd and the PMOS one near
+* 0.15 vdd below vdd. A ratio of one resistor type holds over every corner;
+* the replica currents come from rail-gated devices, not from cmfbn and
+* cmfbp, so that a start-up with the folding nodes at a rail cannot pull the
+* refresh levels with it.
+R1   vdd  tpr   vss  rhigh w=0.5u l=13.3u                  ; divider top, 36 kOhm; the string draws 4 uA
+R2   tpr  tnr   vss  rhigh w=0.5u l=76.9u                  ; divider middle
+R3   tnr  vss   vss  rhigh w=0.5u l=9.4u                   ; divider bottom, tuned so that d3a sits at 0.167 V at tt
+M14  vb6  vss   vdd  vdd  sg13_lv_pmos w=0.15u l=7u        ; 0.8 uA at tt, long and narrow so that it stays small at ff
+M15  vb6  vb6   tnr  vss  sg13_lv_nmos w=2u l=1u           ; one finger of M6 at about M6's density
+M16  vb7  vdd   vss  vss  sg13_lv_nmos w=0.15u l=40u       ; 0.5 uA at tt, as M14
+M17  vb7  vb7   tpr  vdd  sg13_lv_pmos w=1.5u l=0.3u       ; half a finger of M7 at about M7's density
+
+* Reset load
+* Switched onto the outputs only while ota_rst is high, where the loops run at
+* unity feedback without the hold capacitor. The switch sits on the ground
+* side so that it has full gate drive; open, it leaves the plate floating.
+Cda  outn xda   cap_cmim w=38u l=38u                       ; 2.2 pF, keeps both reset margins above 50 degrees
+Cdb  outp xdb   cap_cmim w=38u l=38u                       ; twin of Cda
+M18a xda  ota_rst vss vss  sg13_lv_nmos w=4u l=0.13u       ; 0.2 kOhm, its zero lands above 300 MHz
+M18b xdb  ota_rst vss vss  sg13_lv_nmos w=4u l=0.13u       ; twin of M18a
+
+* Wire-load estimates
+CW1  d2a  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
+CW2  d2b  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
+CW3  d3a  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
+CW4  d3b  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
+CW5  cmfbn vss  cparasitic C=10f                           ; wire-load estimate, gate line across M1 and M5
+CW6  cmfbp vss  cparasitic C=10f                           ; wire-load estimate, gate line across M4 and M8
+CW7  outp vss   cparasitic C=5f                            ; wire-load estimate, output route
+CW8  outn vss   cparasitic C=5f                            ; wire-load estimate, output route
