@@ -68,7 +68,7 @@ iprobe_n  0          outn_core dc 0 ac 0
 * ---------------------------------------------------------------------------
 * The amplify network and the cascode gates hold charge with no DC path, so
 * these inductors give the operating point that reset leaves (CF discharged,
-* gates at their refresh levels). At 1 kHz each is above 6 TOhm. In reset
+* gates at their refresh levels). At 1 kHz each is above 1e15 Ohm. In reset
 * they only parallel the closed switches.
 lfix_p    outn           inp            1e12
 lfix_n    outp           inn            1e12

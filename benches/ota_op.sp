@@ -8,6 +8,8 @@
 * refresh levels the same way, which is the state that reset leaves. Below
 * about 1 kHz the gates lose their coupled signal to gate leakage, which a
 * 1 us refresh never sees, so the gain is read on the plateau above that.
+* The margin is VDS less the model's vdss of M5 to M8, read by the
+* schematic's device names.
 
 * ---------------------------------------------------------------------------
 * Supplies and references

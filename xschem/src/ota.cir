@@ -9,15 +9,15 @@
 M1   tn   cmfbn vss  vss  sg13_lv_nmos w=110u l=0.5u ng=55 ; 46 uA at tt, 2 um fingers as in the cmfbn diode so that the mirror ratio holds
 M2a  d2a  inp   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; 23 uA in moderate inversion, most of the input gm; wider adds more input capacitance than gm
 M2b  d2b  inn   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; twin of M2a
-M4   tp   cmfbp vdd  vdd  sg13_lv_pmos w=12u l=0.3u ng=4   ; 7.6 uA, 3 um fingers as in the cmfbp diode
+M4   tp   cmfbp vdd  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; 7.6 uA, 3 um fingers as in the cmfbp diode
 M3a  d3a  inp   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; 3.8 uA at low density, so that VSG leaves M4 its 0.1 V at ss, -40 C; body on its source
 M3b  d3b  inn   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; twin of M3a
 
 * Folding sources
-M5a  d3a  cmfbn vss  vss  sg13_lv_nmos w=16u l=0.5u ng=8   ; 6 uA; the small PMOS input current keeps the gds of this node low, which sets most of the gain
-M5b  d3b  cmfbn vss  vss  sg13_lv_nmos w=16u l=0.5u ng=8   ; twin of M5a
-M8a  d2a  cmfbp vdd  vdd  sg13_lv_pmos w=42u l=0.3u ng=14  ; 25 uA; no wider, because its Cgd sees the common-mode swing of d2a and slows cmfbp
-M8b  d2b  cmfbp vdd  vdd  sg13_lv_pmos w=42u l=0.3u ng=14  ; twin of M8a
+M5a  d3a  cmfbn vss  vss  sg13_lv_nmos w=20u l=0.5u ng=10  ; 6 uA; the small PMOS input current keeps the gds of this node low, which sets most of the gain
+M5b  d3b  cmfbn vss  vss  sg13_lv_nmos w=20u l=0.5u ng=10  ; twin of M5a
+M8a  d2a  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.3u ng=15  ; 25 uA; no wider, because its Cgd sees the common-mode swing of d2a and slows cmfbp
+M8b  d2b  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.3u ng=15  ; twin of M8a
 
 * Cascodes
 M6a  outn g6a   d3a  vss  sg13_lv_nmos w=12u l=1u ng=6     ; 2.2 uA; 1 um for gm/gds at VDS near 0.17 V, its slow node carries only the PMOS input current
@@ -26,10 +26,10 @@ M7a  outn g7a   d2a  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; 2.2 uA; short, sinc
 M7b  outp g7b   d2b  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; twin of M7a
 
 * Feedforward coupling, each gate from the other type's node of the other half
-Cf6a g6a  d2b   cap_cmim w=24.5u l=24.5u                   ; 0.9 pF, 20 times Cgg of M6; the gain falls steeply below k = 0.95
-Cf6b g6b  d2a   cap_cmim w=24.5u l=24.5u                   ; twin of Cf6a
-Cf7a g7a  d3b   cap_cmim w=15.5u l=15.5u                   ; 0.36 pF, 20 times Cgg of M7
-Cf7b g7b  d3a   cap_cmim w=15.5u l=15.5u                   ; twin of Cf7a
+Cf6a g6a  d3b   cap_cmim w=24.5u l=24.5u                   ; 0.9 pF, 20 times Cgg of M6; the gain falls steeply below k = 0.95
+Cf6b g6b  d3a   cap_cmim w=24.5u l=24.5u                   ; twin of Cf6a
+Cf7a g7a  d2b   cap_cmim w=15.5u l=15.5u                   ; 0.36 pF, 20 times Cgg of M7
+Cf7b g7b  d2a   cap_cmim w=15.5u l=15.5u                   ; twin of Cf7a
 
 * Cascode gate refresh
 * The switches are kept weak on purpose. A strong switch ties each gate to the
@@ -54,9 +54,9 @@ M13b g7b  rst_b   vb7  vdd  sg13_lv_pmos w=0.15u l=8u      ; twin of M13a
 * the replica currents come from rail-gated devices, not from cmfbn and
 * cmfbp, so that a start-up with the folding nodes at a rail cannot pull the
 * refresh levels with it.
-R1   vdd  tpr   vss  rhigh w=0.5u l=13.3u                  ; divider top, 36 kOhm; the string draws 4 uA
-R2   tpr  tnr   vss  rhigh w=0.5u l=76.9u                  ; divider middle
-R3   tnr  vss   vss  rhigh w=0.5u l=9.4u                   ; divider bottom, tuned so that d3a sits at 0.167 V at tt
+R1   vdd  tpr   vss  rhigh w=0.5u l=15.5u                  ; divider top, 36 kOhm; the string draws 4 uA
+R2   tpr  tnr   vss  rhigh w=0.5u l=72.8u                  ; divider middle
+R3   tnr  vss   vss  rhigh w=0.5u l=11.3u                   ; divider bottom, tuned so that d3a sits at 0.167 V at tt
 M14  vb6  vss   vdd  vdd  sg13_lv_pmos w=0.15u l=7u        ; 0.8 uA at tt, long and narrow so that it stays small at ff
 M15  vb6  vb6   tnr  vss  sg13_lv_nmos w=2u l=1u           ; one finger of M6 at about M6's density
 M16  vb7  vdd   vss  vss  sg13_lv_nmos w=0.15u l=40u       ; 0.5 uA at tt, as M14
@@ -66,10 +66,13 @@ M17  vb7  vb7   tpr  vdd  sg13_lv_pmos w=1.5u l=0.3u       ; half a finger of M7
 * Switched onto the outputs only while ota_rst is high, where the loops run at
 * unity feedback without the hold capacitor. The switch sits on the ground
 * side so that it has full gate drive; open, it leaves the plate floating.
-Cda  outn xda   cap_cmim w=38u l=38u                       ; 2.2 pF, keeps both reset margins above 50 degrees
+* In amplify the plate then follows its output down to 0.2 V below ground,
+* where the switch conducts backwards. At W = 4 um that leak of 0.18 uA at
+* ff, 85 C dragged the output by 2 mV over the amplify phase.
+Cda  outn xda   cap_cmim w=38u l=38u                       ; 2.2 pF, keeps both reset margins above 60 degrees
 Cdb  outp xdb   cap_cmim w=38u l=38u                       ; twin of Cda
-M18a xda  ota_rst vss vss  sg13_lv_nmos w=4u l=0.13u       ; 0.2 kOhm, its zero lands above 300 MHz
-M18b xdb  ota_rst vss vss  sg13_lv_nmos w=4u l=0.13u       ; twin of M18a
+M18a xda  ota_rst vss vss  sg13_lv_nmos w=0.5u l=0.13u     ; 1.6 kOhm, its zero helps both reset margins, and the backward leak is near 20 nA
+M18b xdb  ota_rst vss vss  sg13_lv_nmos w=0.5u l=0.13u     ; twin of M18a
 
 * Wire-load estimates
 CW1  d2a  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route

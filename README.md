@@ -22,7 +22,18 @@ makes the row phases from a 50 MHz clock and a row-start pulse.
 
 ## 1. Results
 
-@RESULTS@
+Every figure below comes from the schematic netlists (xschem cells and the
+hand-written channel above them) simulated in ngspice at the three corners
+of the specification: tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 2.97 V,
+-40 C, worst-case passives) and ff_hot (1.32 V, 3.63 V, 85 C, best-case
+passives). No figure comes from an extracted layout yet, because ota_core
+is not drawn, and the real-number model is not built. The noise figure is
+an estimate from .noise and the kT/C of the netlist's capacitors, since
+ngspice has no periodic noise analysis. Items that miss are listed, with
+their reasons, in `signoff/pending`.
+
+<!-- results start -->
+<!-- results end -->
 
 ## 2. Set-up and use
 
