@@ -164,7 +164,89 @@ below. Without a row_start it waits in an idle state with only ota_rst high.
 5. Characteristics
 ==================
 
-@CHARACTERISTICS@
+The figures below are from the schematic netlists, simulated with
+``signoff sim signoff/channel.toml`` on the benches named, at the three
+corners of the specification. They are the worst over the corners unless a
+corner is named. The noise is an estimate from .noise and the netlist's
+kT/C, at 85 C. No figure is from an extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 16 12 20
+
+   * - Characteristic
+     - Limit
+     - First cut
+     - Unit
+     - Bench
+   * - Read error of three rows, share of the 0.8 V span
+     - 2
+     - 1.12
+     - %
+     - channel
+   * - Double-sampled gain error, 400 mV step
+     - 2
+     - 0.59
+     - %
+     - channel
+   * - Settling to 0.1% after the amplify edge
+     - 200
+     - 173 (ss_cold)
+     - ns
+     - settling
+   * - Differential loop phase margin, gain 2
+     - 60 min
+     - 95.8
+     - deg
+     - loop
+   * - Differential loop crossover, gain 2
+     - 8.5 min
+     - 10.3 (ss_cold)
+     - MHz
+     - loop
+   * - Common-mode loop phase margin
+     - 45 min
+     - 50.8
+     - deg
+     - cmloop
+   * - Output common mode 1 us after a 10 us rail ramp
+     - 20
+     - 10.3
+     - mV
+     - startup
+   * - Channel noise, column referred, 85 C
+     - 300
+     - 317 (ff_hot)
+     - uV
+     - noise
+   * - Channel power, tt
+     - 250
+     - 161
+     - uW
+     - channel
+   * - OTA DC gain, outputs at vcm plus and minus 0.2 V
+     - 60 min
+     - 58.7 (ss_cold)
+     - dB
+     - ota_op
+   * - Column at full scale
+     - 1.2 min
+     - 1.38 (ss_cold)
+     - V
+     - pixel_op
+   * - Column sink current
+     -
+     - 5.8 to 17.2
+     - uA
+     - pixel_op
+   * - Level shifter delay, pixel rail 2.97 and 3.63 V
+     - 5
+     - 1.86
+     - ns
+     - shifter
+
+The full list of rows, with every corner, is the results table of the
+README, which is copied from a whole sign-off run.
 
 6. Curves
 =========

@@ -73,3 +73,79 @@ the reset device's junction discharged the photodiode, and the first
 signal samples sat 1.3 V below the reset level, far outside the output
 span. The bench now resets every pixel through its row driver once the
 rails are up.
+
+9. Slow start of the filtered column sink
+=========================================
+
+The first noise estimate put the pixel follower and column sink at about
+240 uV over two samples, most of it the reference diode's noise mirrored
+ten times into the column. A 450 kOhm and 1 pF filter on the mirror gate
+brought the line to 150 uV at tt, but the sink then takes about 3 us to
+reach its current after power-up, because the 1 uA reference must charge
+the filter capacitor. The benches that start from a power-up begin their
+first row at 3 us. The pixel line is still above its budget share.
+
+10. Cascode replica latched at ss_cold
+======================================
+
+The replica currents of the cascode gate bias came from cmfbn and cmfbp. At
+start-up a kick of the folding node through Cff lifted vb7 above vdd while
+its sink was starved, so M7 stayed off and the outputs stuck at 0.36 V. The
+replica currents now come from long devices gated by the rails.
+
+11. Slow common-mode sense
+==========================
+
+The body capacitance of the rhigh averaging resistors sat on the sense
+node, so the output common mode was still 35 mV from vcm 1 us after the
+rail ramp at ss_cold. A lag capacitor made it worse (379 mV). Each
+resistor's body is now tied to its own output. The layout must draw a
+shield under each resistor tied to its output for the same reason.
+
+12. Common-mode Miller pole
+===========================
+
+M8's gate-drain capacitance sees the large common-mode swing of the PMOS
+folding node, which put a pole near 3 MHz in the common-mode loop and left
+31 degrees in reset. M8 now runs at twice the density and the cmfbp diode
+at twice the current.
+
+13. Common-mode reset margin lost to the refresh switches
+=========================================================
+
+Strong refresh switches tied the cascode gates to the 50 kOhm replica node
+around 2 MHz, inside both reset loops, and the common-mode margin in reset
+was 42 degrees. The switches are now weak (0.25 to 0.5 MOhm), which gives
+51 to 54 degrees and still refreshes every gate within one reset phase.
+
+14. First dark row latched
+==========================
+
+The first dark row of the channel bench read 38% wrong. M5 (6 uA) was
+smaller than the PMOS tail M4 (7.6 uA), so a slewing PMOS pair drove the
+NMOS folding nodes to the rail and Cff pushed the PMOS cascode gates above
+vdd. M5 now carries more than all of M4's current at every corner.
+
+15. Backward leak of the dummy-load switch
+==========================================
+
+The reset dummy load is switched on the ground side. Open, its plate
+follows the output to 0.2 V below ground, where the 4 um switch conducted
+backwards (0.18 uA at ff_hot) and dragged the output 2 mV during amplify,
+so settling took 580 ns. The switch is now 0.5 um wide (about 20 nA).
+
+16. Mirror errors from unequal fingers
+======================================
+
+Unequal finger widths mismatched the bias mirrors by 10 to 15%. Every
+mirror now uses unit fingers. M1's drain moves against its diode's over the
+corners, which leaves about 11 mV of common-mode error after centring.
+
+17. Operating point of the loop and noise decks
+===============================================
+
+In the amplify configuration the cascode gates and the sampling plates have
+no DC path, and the reset operating point did not converge at ss and 85 C
+even without the OTA. The AC decks tie each floating gate to its reset
+value with a 1e12 H inductor (open at every analysed frequency), and the
+loop and noise decks add a 10 GOhm shunt on every node (rshunt).

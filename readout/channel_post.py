@@ -41,7 +41,7 @@ def plot(folder, target):
     bottom.set_ylabel("differential (V)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", fontsize="small")
-    top.set_title("Three reads at typical (dark, mid, full scale), schematic")
+    top.set_title("Dark, full-scale and mid rows at typical, schematic")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

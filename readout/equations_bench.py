@@ -11,8 +11,8 @@ with 1.45 pF of the kit's MIM capacitance on each output, the load budgeted
 for the amplify phase.
 
 The whole output-node capacitance (Ceq1) is read from the output admittance
-at 3 MHz with the inputs at AC ground, and Cff from a lone copy of the
-coupling capacitor, so the expressions see the load that the .ac sees.
+at 3 MHz with the inputs at AC ground, and Cff from lone copies of the
+coupling capacitors on each gate, so the expressions see what the .ac sees.
 """
 
 import math
@@ -49,17 +49,20 @@ def env_path(name):
     return path
 
 
-def coupling_capacitor(netlist_text, gate_net):
-    """w and l of the cap_cmim on the given cascode-gate net of the ota subcircuit."""
+def coupling_capacitors(netlist_text, gate_net):
+    """(w, l) of every cap_cmim on the given cascode-gate net of the ota subcircuit."""
     body = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends", netlist_text)
     if not body:
         raise BenchError("the netlist holds no .subckt ota")
+    found = []
     for line in body.group(0).replace("\n+", " ").splitlines():
         words = line.split()
         if len(words) > 3 and "cap_cmim" in (word.lower() for word in words) and gate_net in (word.lower() for word in words[1:3]):
             params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            return params["w"], params["l"]
-    raise BenchError(f"no cap_cmim on {gate_net} in the ota subcircuit")
+            found.append((params["w"], params["l"]))
+    if not found:
+        raise BenchError(f"no cap_cmim on {gate_net} in the ota subcircuit")
+    return found
 
 
 def probe(device, quantity):
@@ -68,6 +71,13 @@ def probe(device, quantity):
 
 
 def deck_text(header, netlist, cff6, cff7):
+    copies = []
+    for gate, caps in (("6", cff6), ("7", cff7)):
+        for index, (w, l) in enumerate(caps):
+            copies.append(f"vref{gate}_{index}  ref{gate}_{index}  0  dc 0 ac 1")
+            copies.append(f"xref{gate}_{index}  ref{gate}_{index}  0  cap_cmim w={w} l={l}")
+    currents = {gate: " + ".join(f"i(vref{gate}_{index})" for index in range(len(caps))) for gate, caps in (("6", cff6), ("7", cff7))}
+    saved = " ".join(f"i(vref{gate}_{index})" for gate, caps in (("6", cff6), ("7", cff7)) for index in range(len(caps)))
     saves = [probe((instance, kind), quantity)
              for instance_a, instance_b, kind in DEVICES.values()
              for instance in (instance_a, instance_b) for quantity in QUANTITIES]
@@ -103,13 +113,10 @@ iout_p    0          outp     dc 0 ac 0
 iout_n    0          outn     dc 0 ac 0
 
 * Lone copies of the coupling capacitors
-vref6     ref6       0        dc 0 ac 1
-xref6     ref6       0        cap_cmim w={cff6[0]} l={cff6[1]}
-vref7     ref7       0        dc 0 ac 1
-xref7     ref7       0        cap_cmim w={cff7[0]} l={cff7[1]}
+{chr(10).join(copies)}
 
 .control
-save v(outp) v(outn) v(inp) v(inn) i(vref6) i(vref7) {" ".join(saves)}
+save v(outp) v(outn) v(inp) v(inn) {saved} {" ".join(saves)}
 op
 {prints}
 ac dec 40 100 3g
@@ -122,8 +129,8 @@ alter iout_n acmag = -0.5
 ac lin 1 {ADMITTANCE_HZ:g} {ADMITTANCE_HZ:g}
 let y_out = 0.5 / v(outp)
 let c_out = imag(y_out) / (2 * pi * {ADMITTANCE_HZ:g})
-let c_ff6 = -imag(i(vref6)) / (2 * pi * {ADMITTANCE_HZ:g})
-let c_ff7 = -imag(i(vref7)) / (2 * pi * {ADMITTANCE_HZ:g})
+let c_ff6 = -imag({currents["6"]}) / (2 * pi * {ADMITTANCE_HZ:g})
+let c_ff7 = -imag({currents["7"]}) / (2 * pi * {ADMITTANCE_HZ:g})
 print c_out c_ff6 c_ff7
 .endc
 .end
@@ -182,8 +189,8 @@ def main():
     header = env_path("SIGNOFF_HEADER")
     netlist = env_path("SIGNOFF_NETLIST")
     text = netlist.read_text().lower()
-    cff6 = coupling_capacitor(text, "g6a")
-    cff7 = coupling_capacitor(text, "g7a")
+    cff6 = coupling_capacitors(text, "g6a")
+    cff7 = coupling_capacitors(text, "g7a")
 
     values = printed_values(run_deck(folder, deck_text(header, netlist, cff6, cff7)))
     for name in ("c_out", "c_ff6", "c_ff7"):

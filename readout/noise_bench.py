@@ -80,6 +80,8 @@ xline line_far col 0 column_line
 
 
 def deck(name, title, body, output, source):
+    """A .noise deck. The plates of the open sampling capacitors float, so a
+    10 GOhm shunt on every node gives the operating point a DC path."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f"""* {title}
 .include {header}
@@ -88,6 +90,7 @@ def deck(name, title, body, output, source):
 .include {ROOT}/benches/lib/column_line.spice
 {SUPPLIES}
 {body}
+.option rshunt=1e10
 .noise {output} {source} dec 20 1 20g
 .control
 set num_threads=1

@@ -174,11 +174,13 @@ def test_coupling_capacitor_is_found_on_its_gate_net():
         "XCf6a g6a d2b cap_cmim w=24.5u l=24.5u m=1",
         ".ends",
     ]).lower()
-    assert equations_bench.coupling_capacitor(netlist, "g6a") == ("24.5u", "24.5u")
+    assert equations_bench.coupling_capacitors(netlist, "g6a") == [("24.5u", "24.5u")]
+    split = netlist.replace(".ends", "xcf6c g6a d3b cap_cmim w=10u l=10u m=1\n.ends")
+    assert equations_bench.coupling_capacitors(split, "g6a") == [("24.5u", "24.5u"), ("10u", "10u")]
     with pytest.raises(equations_bench.BenchError):
-        equations_bench.coupling_capacitor(netlist, "g9a")
+        equations_bench.coupling_capacitors(netlist, "g9a")
     with pytest.raises(equations_bench.BenchError):
-        equations_bench.coupling_capacitor(".subckt other a b\n.ends", "g6a")
+        equations_bench.coupling_capacitors(".subckt other a b\n.ends", "g6a")
 
 
 def loop_files(folder, margin_amp, margin_reset):

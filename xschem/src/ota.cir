@@ -6,30 +6,38 @@
 * Half a takes inp and drives outn, half b takes inn and drives outp.
 
 * Input pairs
-M1   tn   cmfbn vss  vss  sg13_lv_nmos w=110u l=0.5u ng=55 ; 46 uA at tt, 2 um fingers as in the cmfbn diode so that the mirror ratio holds
+M1   tn   cmfbn vss  vss  sg13_lv_nmos w=110u l=0.5u ng=55 ; 45 uA at tt, 2 um fingers as in the cmfbn diode so that the mirror ratio holds
 M2a  d2a  inp   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; 23 uA in moderate inversion, most of the input gm; wider adds more input capacitance than gm
 M2b  d2b  inn   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; twin of M2a
-M4   tp   cmfbp vdd  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; 7.6 uA, 3 um fingers as in the cmfbp diode
-M3a  d3a  inp   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; 3.8 uA at low density, so that VSG leaves M4 its 0.1 V at ss, -40 C; body on its source
+M4   tp   cmfbp vdd  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; 5.7 uA, 3 um fingers as in the cmfbp diode; kept below M5 so that a slewing pair cannot starve M6
+M3a  d3a  inp   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; 2.9 uA at low density, so that VSG leaves M4 its 0.1 V at ss, -40 C; body on its source
 M3b  d3b  inn   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; twin of M3a
 
 * Folding sources
-M5a  d3a  cmfbn vss  vss  sg13_lv_nmos w=20u l=0.5u ng=10  ; 6 uA; the small PMOS input current keeps the gds of this node low, which sets most of the gain
+M5a  d3a  cmfbn vss  vss  sg13_lv_nmos w=20u l=0.5u ng=10  ; 7.4 uA, above all of M4 at every corner; the small PMOS input current keeps this node's gds low
 M5b  d3b  cmfbn vss  vss  sg13_lv_nmos w=20u l=0.5u ng=10  ; twin of M5a
-M8a  d2a  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.3u ng=15  ; 25 uA; no wider, because its Cgd sees the common-mode swing of d2a and slows cmfbp
+M8a  d2a  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.3u ng=15  ; 27 uA; no wider, because its Cgd sees the common-mode swing of d2a and slows cmfbp
 M8b  d2b  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.3u ng=15  ; twin of M8a
 
 * Cascodes
-M6a  outn g6a   d3a  vss  sg13_lv_nmos w=12u l=1u ng=6     ; 2.2 uA; 1 um for gm/gds at VDS near 0.17 V, its slow node carries only the PMOS input current
+M6a  outn g6a   d3a  vss  sg13_lv_nmos w=12u l=1u ng=6     ; 4.5 uA; 1 um for gm/gds at VDS near 0.17 V, its slow node carries only the PMOS input current
 M6b  outp g6b   d3b  vss  sg13_lv_nmos w=12u l=1u ng=6     ; twin of M6a
-M7a  outn g7a   d2a  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; 2.2 uA; short, since d2a carries most of the signal and sets the nondominant pole
+M7a  outn g7a   d2a  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; 4.5 uA; short, since d2a carries most of the signal and sets the nondominant pole
 M7b  outp g7b   d2b  vdd  sg13_lv_pmos w=9u l=0.3u ng=3    ; twin of M7a
 
-* Feedforward coupling, each gate from the other type's node of the other half
-Cf6a g6a  d3b   cap_cmim w=24.5u l=24.5u                   ; 0.9 pF, 20 times Cgg of M6; the gain falls steeply below k = 0.95
-Cf6b g6b  d3a   cap_cmim w=24.5u l=24.5u                   ; twin of Cf6a
-Cf7a g7a  d2b   cap_cmim w=15.5u l=15.5u                   ; 0.36 pF, 20 times Cgg of M7
-Cf7b g7b  d2a   cap_cmim w=15.5u l=15.5u                   ; twin of Cf7a
+* Feedforward coupling from the other half
+* d2 swings five times as much as d3, because it carries the NMOS input's
+* larger current. Coupled from d2 alone, as the published circuit ties it,
+* M6 is overdriven: the gain rises to 65 to 68 dB but gm is lost in d3, the
+* unity-gain frequency falls by a fifth, and the published gain expression
+* is off by up to three times. Half of Cff6 from each node keeps the gain
+* above 58 dB and the expression within 30 percent.
+Cf6a g6a  d3b   cap_cmim w=17.3u l=17.3u                   ; 0.45 pF, half of Cff6
+Cf6c g6a  d2b   cap_cmim w=17.3u l=17.3u                   ; 0.45 pF; together 20 times Cgg of M6, k = 0.95
+Cf6b g6b  d3a   cap_cmim w=17.3u l=17.3u                   ; twin of Cf6a
+Cf6d g6b  d2a   cap_cmim w=17.3u l=17.3u                   ; twin of Cf6c
+Cf7a g7a  d3b   cap_cmim w=15.5u l=15.5u                   ; 0.36 pF, 20 times Cgg of M7
+Cf7b g7b  d3a   cap_cmim w=15.5u l=15.5u                   ; twin of Cf7a
 
 * Cascode gate refresh
 * The switches are kept weak on purpose. A strong switch ties each gate to the
@@ -58,9 +66,9 @@ R1   vdd  tpr   vss  rhigh w=0.5u l=15.5u                  ; divider top, 36 kOh
 R2   tpr  tnr   vss  rhigh w=0.5u l=72.8u                  ; divider middle
 R3   tnr  vss   vss  rhigh w=0.5u l=11.3u                   ; divider bottom, tuned so that d3a sits at 0.167 V at tt
 M14  vb6  vss   vdd  vdd  sg13_lv_pmos w=0.15u l=7u        ; 0.8 uA at tt, long and narrow so that it stays small at ff
-M15  vb6  vb6   tnr  vss  sg13_lv_nmos w=2u l=1u           ; one finger of M6 at about M6's density
+M15  vb6  vb6   tnr  vss  sg13_lv_nmos w=2u l=1u           ; one finger of M6 near M6's density
 M16  vb7  vdd   vss  vss  sg13_lv_nmos w=0.15u l=40u       ; 0.5 uA at tt, as M14
-M17  vb7  vb7   tpr  vdd  sg13_lv_pmos w=1.5u l=0.3u       ; half a finger of M7 at about M7's density
+M17  vb7  vb7   tpr  vdd  sg13_lv_pmos w=1.5u l=0.3u       ; half a finger of M7 near M7's density
 
 * Reset load
 * Switched onto the outputs only while ota_rst is high, where the loops run at
