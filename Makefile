@@ -23,10 +23,12 @@ schematics:
 
 netlists: $(CELLS:%=$(NETLISTS)/%.spice)
 
+# The project's symbols are found relative to this file, so that a copy of
+# the project with its build folder netlists its own cells.
 $(BUILD)/xschemrc: $(KIT_XSCHEM)/xschemrc
 	mkdir -p $(BUILD) $(HOME)/.xschem
 	sed 's|\[file dirname \[info script\]\]|$(KIT_XSCHEM)|' $< > $@
-	echo 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' >> $@
+	echo 'append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [info script]] .. xschem]]' >> $@
 
 # xschem comments out the top .subckt; restore it so that the file can be
 # included. A symbol that xschem cannot find leaves an IS MISSING line.

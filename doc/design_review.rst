@@ -42,7 +42,10 @@ Rows named in the last column are rows of ``signoff/channel.toml``.
      - sg13_lv pull-downs under an sg13_hv latch hold the whole pixel rail.
      - high
      - Only the input inverter of the level shifter is sg13_lv.
-     - Bench shifter; the device voltage figures of bench pixel_op.
+     - Row shifter_thin_oxide (largest voltage across an sg13_lv device of
+       the level shifter in transient, at both pixel rail ends); device
+       voltages of bench pixel_op at its operating point. A report over
+       the whole channel transient is not built.
    * - 4
      - A soft reset leaves the column at 0.6 V at ss_cold, below the
        sink's compliance at full scale.
@@ -74,7 +77,8 @@ Rows named in the last column are rows of ``signoff/channel.toml``.
      - The OTA noise line left out the folding sources.
      - medium
      - The OTA line of the noise budget is 120 uV.
-     - Noise bench.
+     - Noise bench, which prints each budget line. Per-device
+       contributions are not listed yet (signoff/pending).
    * - 9
      - sg13_hv devices see 3.63 V at the top of the pixel rail against a
        3.3 V rating.
@@ -93,9 +97,11 @@ Rows named in the last column are rows of ``signoff/channel.toml``.
      - Gain error and settling could be signed off on the schematic OTA,
        while the specification asks for the extracted core.
      - high
-     - The rows stay pending until the extracted ota_core is simulated in
-       the same run.
-     - signoff/pending.
+     - Open. The configuration of kind models judges both rows on the
+       schematic ota_core, and a met row cannot stand in the pending list,
+       so the gap is kept under the key extracted_rows until ota_core is
+       drawn and its extracted netlist is simulated in the same run.
+     - signoff/pending (extracted_rows).
    * - 12
      - Error rows with only an upper limit pass a large negative error.
      - high

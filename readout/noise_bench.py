@@ -22,7 +22,7 @@ from readout import measure, runlog
 
 BOLTZMANN = 1.380649e-23
 GAIN = 2.0
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(os.path.abspath(__file__)).parent.parent
 
 # Nets of cr_network on the column side of each sampling capacitor
 SAMPLE_NETS = ("bot_p", "bot_n")

@@ -6,11 +6,12 @@
 into README.md, between the results markers, with the run named above it."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(os.path.abspath(__file__)).parent.parent
 START, END = "<!-- results start -->", "<!-- results end -->"
 
 

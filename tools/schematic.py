@@ -9,11 +9,12 @@ after a semicolon. Every device pin gets a net label, so the drawing is a
 regular grid of labelled devices; the note is placed beside each device.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(os.path.abspath(__file__)).parent.parent
 SOURCE = ROOT / "xschem" / "src"
 TARGET = ROOT / "xschem"
 

@@ -49,8 +49,17 @@ OPEN` means that every failing item is listed in `signoff/pending`.
 | `make channel` | Builds the netlists and the sequencer, runs the whole-channel read at typical, prints its figures and writes `doc/channel_read.png` |
 | `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Python packages, builds everything from source and
-runs `make check`, then prints `signoff/pending`.
+`.ci/run` installs the packages that it uses, builds everything from source
+and runs `make check`, then prints `signoff/pending`. The schematics in
+`xschem/` are generated: edit `xschem/src/NAME.cir` and run
+`python3 tools/schematic.py NAME`.
+
+The benches that run the channel start from a power-up with the rails
+ramped in 100 ns and read their first row at 3 us, because the column
+sink's filtered mirror takes about 3 us to reach its current. The
+sequencer runs in ngspice through d_cosim on Icarus, and every phase
+reaches the analog cells through kit standard cells and the channel's own
+level shifters.
 
 ## 3. Layout of the repository
 
@@ -61,5 +70,7 @@ runs `make check`, then prints `signoff/pending`.
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
 | `readout/` | Python measurement code, bench scripts and the published OTA equations |
 | `rtl/`, `tb/` | The sequencer and its testbenches |
+| `flow/` | The sequencer through the kit's stock OpenROAD flow, slow and fast corners |
+| `tests/` | pytest tests of the measurement code, self-written cases and the planted faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, error budget, design review and failure notes |
