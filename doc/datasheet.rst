@@ -239,6 +239,11 @@ kT/C, at 85 C. No figure is from an extracted layout yet.
      - 5.8 to 17.2
      - uA
      - pixel_op
+   * - Column-to-column gain mismatch, 30 samples at tt
+     - 0.2
+     - 0.07
+     - %
+     - gain
    * - Level shifter delay, pixel rail 2.97 and 3.63 V
      - 5
      - 1.86

@@ -33,7 +33,48 @@ ngspice has no periodic noise analysis. Items that miss are listed, with
 their reasons, in `signoff/pending`.
 
 <!-- results start -->
+The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 70e7b8d left in build/signoff/channel/spec/table.md.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole channel reads three rows, typical corner | at most 2 | 1.0238 | % | tt | 1.0238 | 1.0238 | met on the schematic |
+| Whole channel reads three rows | at most 2 | 1.1225 | % | ff_hot | 0.98987 | 1.1225 | met on the schematic |
+| Double-sampled gain error, 400 mV column step | at most 2 | 0.59169 | % | ff_hot | 0.4386 | 0.59169 | met on the schematic |
+| Settling to 0.1 % of the final output after the amplify edge | at most 200 | 173.3 | ns | ss_cold | 99.23 | 173.3 | met on the schematic |
+| Differential loop phase margin, gain 2, real load | at least 60 | 95.78 | deg | ss_cold | 95.78 | 99.02 | met on the schematic |
+| Output common mode 1 us after a 10 us rail ramp | at most 20 | 10.254 | mV | ss_cold | 0.5303 | 10.254 | met on the schematic |
+| Column-referred noise at 85 C, .noise plus sampled kT/C | at most 300 | 317.4 | uV | ff_hot temp=85 | 228.1 | 317.4 | missed on the schematic |
+| Power from both rails | at most 250 | 160.77 | uW | tt | 160.77 | 160.77 | met on the schematic |
+| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00069779 |  | tt, sigma/mean of 30 samples | 0.00069779 | 0.00069779 | met on the schematic (stretch) |
+| INL over full swing, share of full scale | at most 0.1 |  | % |  |  |  | not measured (stretch) |
+| Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8459 |  | ss_cold | 0.8459 | 1.2384 | met on the schematic |
+| Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.9517 |  | ff_hot | 0.9517 | 0.9617 | met on the schematic |
+| Common-mode loop phase margin | at least 45 | 50.77 | deg | tt | 50.77 | 51.2 | met on the schematic |
+| Model gain against transistor gain | at most 0.3 |  | % |  |  |  | not measured |
+| Self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 14.996 | ns | tt | 14.996 | 14.996 | met |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.1999 | ns | tt | 0.1999 | 0.1999 | met |
+| OTA differential DC gain, outputs at vcm plus and minus 0.2 V | at least 60 | 58.703 | dB | ss_cold | 58.703 | 60.407 | missed on the schematic |
+| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V | at least 50 | 27.76 | mV | ff_hot | 27.76 | 46.655 | missed on the schematic |
+| Differential loop phase margin in the reset configuration | at least 45 | 110.64 | deg | ff_hot | 110.64 | 113.85 | met on the schematic |
+| Common-mode loop phase margin in the reset configuration | at least 45 | 63.83 | deg | ff_hot | 63.83 | 69.46 | met on the schematic |
+| Differential loop crossover in the amplify configuration | at least 8.5 | 10.285 | MHz | ss_cold | 10.285 | 17.143 | met on the schematic |
+| Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V | at most 1 | 0.2398 |  | ff_hot | 0.2117 | 0.2398 | met on the schematic |
+| Level shifter reaches both rails, pixel rail at both ends of its range | at least 1 | 1 |  | tt vddpix=2.97 | 1 | 1 | met on the schematic |
+| Level shifter delay, pixel rail at both ends of its range | at most 5 | 1.8595 | ns | ff_hot vddpix=2.97 | 1.417 | 1.8595 | met on the schematic |
+| Largest voltage across an sg13_lv device of the level shifter in transient | at most 1.32 | 1.3506 | V | ff_hot vddpix=2.97 | 1.1653 | 1.3506 | missed on the schematic |
+| Column at full scale with the hard reset | at least 1.2 | 1.3772 | V | ss_cold | 1.3772 | 1.8579 | met on the schematic |
+| Column voltage at which the sink current falls by 1% | at most 0.3 | 0.26661 | V | ff_hot | 0.17443 | 0.26661 | met on the schematic |
 <!-- results end -->
+
+The sequencer rows come from Icarus and the OpenROAD flow, not from ngspice.
+The row of the self-checking sequencer bench is met against the bench's own
+reference of the row table; the bench does not run around the channel model
+yet, which is listed in `signoff/pending`. The gain and settling rows are
+judged on the schematic OTA core, while the specification takes them on the
+extracted core, which is also listed there.
 
 ## 2. Set-up and use
 
@@ -50,7 +91,9 @@ OPEN` means that every failing item is listed in `signoff/pending`.
 | `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the packages that it uses, builds everything from source
-and runs `make check`, then prints `signoff/pending`. The schematics in
+and runs `make check`, then prints `signoff/pending`. On an 8-core machine
+the whole run took 317 s, of which the sign-off's rows took 274 s and its
+two planted faults 36 s. The schematics in
 `xschem/` are generated: edit `xschem/src/NAME.cir` and run
 `python3 tools/schematic.py NAME`.
 
