@@ -127,6 +127,26 @@ meas tran col_rst1 find v(col) at=t_rst1
 meas tran col_rst2 find v(col) at=t_rst2
 meas tran col_rst3 find v(col) at=t_rst3
 
+* Column movement over the last 20 ns before each sampling instant
+let moves = vector(6)
+let edges = vector(6)
+let edges[0] = t_sig1
+let edges[1] = t_sig2
+let edges[2] = t_sig3
+let edges[3] = t_rst1
+let edges[4] = t_rst2
+let edges[5] = t_rst3
+let index = 0
+dowhile index < 6
+  let edge = edges[index]
+  let early = edge - 20e-9
+  meas tran col_edge find v(col) at=$&edge
+  meas tran col_early find v(col) at=$&early
+  let moves[index] = abs(col_edge - col_early)
+  let index = index + 1
+end
+let col_move_mv = 1000 * vecmax(moves)
+
 * Held output, 60 ns after the hold opens
 meas tran t_hold1 when v(hold_track)=$&logic_half fall=1
 meas tran t_hold2 when v(hold_track)=$&logic_half fall=2
@@ -149,7 +169,7 @@ let step1 = col_rst1 - col_sig1
 let step2 = col_rst2 - col_sig2
 let step3 = col_rst3 - col_sig3
 let power_uw = power_avg * 1e6
-print step1 step2 step3 out1 out2 out3 hold_cm3 power_uw
+print step1 step2 step3 out1 out2 out3 hold_cm3 power_uw col_move_mv
 wrdata read.txt v(col) hold_diff v(xdut.outp) v(xdut.outn)
 .endc
 .end

@@ -49,8 +49,9 @@ xrcol     col_src    col      0   rppd w=2u l=46u m=1 b=0
 * ---------------------------------------------------------------------------
 xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 +         samp_rst_top samp_rst amp vdd vddpix 0                 cr_network
-xamp      inp inn outp_core outn_core cmfbn cmfbp ota_rst vdd 0  ota
-xsense    outp outn vcm cmfbn cmfbp vdd 0                    cmfb
+xamp      inp inn outp_core outn_core cmfbn cmfbp vb6 vb7 ota_rst vdd 0  ota
+xsense    outp outn vcm vbn cmfbn cmfbp vdd 0                cmfb
+xbias     vcm vbn vb6 vb7 vdd 0                               ota_bias
 xhold     outp outn hold_p hold_n hold_track hold_rst vdd vddpix 0
 +                                                              sample_hold
 xwire_inp   inp   0  cparasitic  c=2f
@@ -73,12 +74,14 @@ iprobe_n  0          outn_core dc 0 ac 0
 * these inductors give the operating point that reset leaves (CF discharged,
 * gates at their refresh levels). At 1 kHz each is above 1e15 Ohm. In reset
 * they only parallel the closed switches.
-lfix_p    outn           inp            1e12
-lfix_n    outp           inn            1e12
-lfix_6a   xamp.g6a       xamp.vb6       1e12
-lfix_6b   xamp.g6b       xamp.vb6       1e12
-lfix_7a   xamp.g7a       xamp.vb7       1e12
-lfix_7b   xamp.g7b       xamp.vb7       1e12
+lfix_p    outn           fix_p          1e12
+lfix_n    outp           fix_n          1e12
+vfix_p    fix_p          inp            dc 0
+vfix_n    fix_n          inn            dc 0
+lfix_6a   xamp.g6a       vb6       1e12
+lfix_6b   xamp.g6b       vb6       1e12
+lfix_7a   xamp.g7a       vb7       1e12
+lfix_7b   xamp.g7b       vb7       1e12
 
 * Plates that an open switch isolates have no DC path either
 .option rshunt=1e10
@@ -102,25 +105,32 @@ let ti = -(iy - 1) / iy
 let t_reset = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 wrdata cmloop_reset.txt t_reset
 
-* Amplify
+* Amplify, CF discharged (0) and charged to outp at vcm + 0.2 V (1) and
+* at vcm - 0.2 V (2)
 alter vota_rst dc = 0
 alter vamp dc = $logic_high
 alter vhold_track dc = $logic_high
-alter vprobe_p acmag = 0.5
-alter vprobe_n acmag = 0.5
-alter iprobe_p acmag = 0
-alter iprobe_n acmag = 0
-ac dec 20 1k 3g
-let tv = -(v(outp_core) + v(outn_core)) / (v(outp) + v(outn))
-set voltage_run = $curplot
-alter vprobe_p acmag = 0
-alter vprobe_n acmag = 0
-alter iprobe_p acmag = 0.5
-alter iprobe_n acmag = 0.5
-ac dec 20 1k 3g
-let iy = i(vprobe_p) + i(vprobe_n)
-let ti = -(iy - 1) / iy
-let t_amp = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
-wrdata cmloop_amp.txt t_amp
+foreach point 0 1 2
+  let shift = 0.2 * ($point eq 1) - 0.2 * ($point eq 2)
+  let opposite = -shift
+  alter vfix_p dc = $&opposite
+  alter vfix_n dc = $&shift
+  alter vprobe_p acmag = 0.5
+  alter vprobe_n acmag = 0.5
+  alter iprobe_p acmag = 0
+  alter iprobe_n acmag = 0
+  ac dec 20 1k 3g
+  let tv = -(v(outp_core) + v(outn_core)) / (v(outp) + v(outn))
+  set voltage_run = $curplot
+  alter vprobe_p acmag = 0
+  alter vprobe_n acmag = 0
+  alter iprobe_p acmag = 0.5
+  alter iprobe_n acmag = 0.5
+  ac dec 20 1k 3g
+  let iy = i(vprobe_p) + i(vprobe_n)
+  let ti = -(iy - 1) / iy
+  let t_amp = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
+  wrdata cmloop_amp_{$point}.txt t_amp
+end
 .endc
 .end

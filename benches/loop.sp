@@ -70,12 +70,14 @@ iprobe_n  0          outn_core dc 0 ac 0
 * these inductors give the operating point that reset leaves (CF discharged,
 * gates at their refresh levels). At 1 kHz each is above 1e15 Ohm. In reset
 * they only parallel the closed switches.
-lfix_p    outn           inp            1e12
-lfix_n    outp           inn            1e12
-lfix_6a   xcore.x1.g6a   xcore.x1.vb6   1e12
-lfix_6b   xcore.x1.g6b   xcore.x1.vb6   1e12
-lfix_7a   xcore.x1.g7a   xcore.x1.vb7   1e12
-lfix_7b   xcore.x1.g7b   xcore.x1.vb7   1e12
+lfix_p    outn           fix_p          1e12
+lfix_n    outp           fix_n          1e12
+vfix_p    fix_p          inp            dc 0
+vfix_n    fix_n          inn            dc 0
+lfix_6a   xcore.x1.g6a   xcore.vb6   1e12
+lfix_6b   xcore.x1.g6b   xcore.vb6   1e12
+lfix_7a   xcore.x1.g7a   xcore.vb7   1e12
+lfix_7b   xcore.x1.g7b   xcore.vb7   1e12
 
 * Plates that an open switch isolates have no DC path either
 .option rshunt=1e10
@@ -99,25 +101,32 @@ let ti = -(iy - 1) / iy
 let t_reset = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 wrdata loop_reset.txt t_reset
 
-* Amplify
+* Amplify, CF discharged (0) and charged to outp at vcm + 0.2 V (1) and
+* at vcm - 0.2 V (2)
 alter vota_rst dc = 0
 alter vamp dc = $logic_high
 alter vhold_track dc = $logic_high
-alter vprobe_p acmag = 0.5
-alter vprobe_n acmag = -0.5
-alter iprobe_p acmag = 0
-alter iprobe_n acmag = 0
-ac dec 20 1k 3g
-let tv = -(v(outp_core) - v(outn_core)) / (v(outp) - v(outn))
-set voltage_run = $curplot
-alter vprobe_p acmag = 0
-alter vprobe_n acmag = 0
-alter iprobe_p acmag = 0.5
-alter iprobe_n acmag = -0.5
-ac dec 20 1k 3g
-let iy = i(vprobe_p) - i(vprobe_n)
-let ti = -(iy - 1) / iy
-let t_amp = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
-wrdata loop_amp.txt t_amp
+foreach point 0 1 2
+  let shift = 0.2 * ($point eq 1) - 0.2 * ($point eq 2)
+  let opposite = -shift
+  alter vfix_p dc = $&opposite
+  alter vfix_n dc = $&shift
+  alter vprobe_p acmag = 0.5
+  alter vprobe_n acmag = -0.5
+  alter iprobe_p acmag = 0
+  alter iprobe_n acmag = 0
+  ac dec 20 1k 3g
+  let tv = -(v(outp_core) - v(outn_core)) / (v(outp) - v(outn))
+  set voltage_run = $curplot
+  alter vprobe_p acmag = 0
+  alter vprobe_n acmag = 0
+  alter iprobe_p acmag = 0.5
+  alter iprobe_n acmag = -0.5
+  ac dec 20 1k 3g
+  let iy = i(vprobe_p) - i(vprobe_n)
+  let ti = -(iy - 1) / iy
+  let t_amp = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
+  wrdata loop_amp_{$point}.txt t_amp
+end
 .endc
 .end

@@ -34,10 +34,10 @@ cin_n     inn        drive_n  1
 vdrive_p  drive_p    vcm_src  dc 0 ac 0.5
 vdrive_n  drive_n    vcm_src  dc 0 ac -0.5
 
-lhold_6a  xdut.x1.g6a  xdut.x1.vb6  1e12
-lhold_6b  xdut.x1.g6b  xdut.x1.vb6  1e12
-lhold_7a  xdut.x1.g7a  xdut.x1.vb7  1e12
-lhold_7b  xdut.x1.g7b  xdut.x1.vb7  1e12
+lhold_6a  xdut.x1.g6a  xdut.vb6  1e12
+lhold_6b  xdut.x1.g6b  xdut.vb6  1e12
+lhold_7a  xdut.x1.g7a  xdut.vb7  1e12
+lhold_7b  xdut.x1.g7b  xdut.vb7  1e12
 .option rshunt=1e12
 
 .control

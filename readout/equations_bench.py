@@ -10,9 +10,11 @@ coupling ratio k of the cascode gates. The same deck runs the open-loop .ac
 with 1.45 pF of the kit's MIM capacitance on each output, the load budgeted
 for the amplify phase.
 
-The whole output-node capacitance (Ceq1) is read from the output admittance
-at 3 MHz with the inputs at AC ground, and Cff from lone copies of the
-coupling capacitors on each gate, so the expressions see what the .ac sees.
+Ceq1 is built as the expressions define it, from the load capacitor's value
+at the operating point and the .op capacitances of the cascodes, never from
+the .ac that it is checked against. Cff comes from lone copies of the
+coupling capacitors on each gate. The output admittance at 3 MHz is printed
+beside it, for comparison only.
 """
 
 import math
@@ -33,6 +35,7 @@ DEVICES = {"m2": ("xm2a", "xm2b", "nmos"), "m3": ("xm3a", "xm3b", "pmos"),
            "m6": ("xm6a", "xm6b", "nmos"), "m7": ("xm7a", "xm7b", "pmos")}
 QUANTITIES = ("gm", "gds", "gmb", "cgs", "cgd", "cgsol", "cgdol", "csb", "cjs", "cdb", "cjd")
 ADMITTANCE_HZ = 3e6
+LOAD_PROBE = "@c.xload_p.c1[capacitance]"
 
 
 class BenchError(Exception):
@@ -81,7 +84,7 @@ def deck_text(header, netlist, cff6, cff7):
     saves = [probe((instance, kind), quantity)
              for instance_a, instance_b, kind in DEVICES.values()
              for instance in (instance_a, instance_b) for quantity in QUANTITIES]
-    prints = "\n".join(f"print {name}" for name in saves)
+    prints = "\n".join(f"print {name}" for name in saves + [LOAD_PROBE])
     return f"""* equations bench: open-loop OTA core, outputs at vcm, amplify load
 .include "{header}"
 .include "{netlist}"
@@ -99,10 +102,10 @@ xload_n   outn 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
 * DC loop through inductors, open for AC; gates held at their refresh levels
 lbias_p   outn       inp      1e12
 lbias_n   outp       inn      1e12
-lhold_6a  xdut.x1.g6a  xdut.x1.vb6  1e12
-lhold_6b  xdut.x1.g6b  xdut.x1.vb6  1e12
-lhold_7a  xdut.x1.g7a  xdut.x1.vb7  1e12
-lhold_7b  xdut.x1.g7b  xdut.x1.vb7  1e12
+lhold_6a  xdut.x1.g6a  xdut.vb6  1e12
+lhold_6b  xdut.x1.g6b  xdut.vb6  1e12
+lhold_7a  xdut.x1.g7a  xdut.vb7  1e12
+lhold_7b  xdut.x1.g7b  xdut.vb7  1e12
 .option rshunt=1e12
 
 cin_p     inp        drive_p  1
@@ -193,7 +196,7 @@ def main():
     cff7 = coupling_capacitors(text, "g7a")
 
     values = printed_values(run_deck(folder, deck_text(header, netlist, cff6, cff7)))
-    for name in ("c_out", "c_ff6", "c_ff7"):
+    for name in ("c_out", "c_ff6", "c_ff7", LOAD_PROBE):
         if name not in values or not values[name] > 0:
             raise BenchError(f"the .ac gave no positive {name}")
 
@@ -204,14 +207,16 @@ def main():
     m5 = eq.average(single["m5"], single["m8"])
     m6 = eq.average(single["m6"], single["m7"])
     k = (eq.coupling_ratio(values["c_ff6"], single["m6"].cgg) + eq.coupling_ratio(values["c_ff7"], single["m7"].cgg)) / 2
-    c_load = values["c_out"] - 2 * m6.cgd - 2 * m6.cdb
+    c_load = values[LOAD_PROBE]
 
     gain_eq = eq.dc_gain(m2, m5, m6, k)
     ugf_eq = eq.hertz(eq.unity_gain_frequency(m2, m5, m6, c_load, k))
     gain_ac, ugf_ac = plateau_and_crossing(folder / "open_loop.txt")
 
     print(f"k = {k:.4f}")
-    print(f"c_out_pf = {values['c_out'] * 1e12:.4f}")
+    print(f"c_load_pf = {c_load * 1e12:.4f}")
+    print(f"c_eq1_pf = {eq.c_eq1(m6, c_load) * 1e12:.4f}")
+    print(f"c_out_ac_pf = {values['c_out'] * 1e12:.4f}")
     print(f"eq_gain_db = {eq.db(gain_eq):.2f}")
     print(f"ac_gain_db = {eq.db(gain_ac):.2f}")
     print(f"eq_ugf_mhz = {ugf_eq / 1e6:.3f}")

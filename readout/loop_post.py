@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 """Print the phase margin and crossover of each return ratio a loop deck wrote.
 
-The deck writes PREFIX_amp.txt and PREFIX_reset.txt with wrdata (frequency,
-real and imaginary part of T) into the run folder, $SIGNOFF_DIR.
+The deck writes PREFIX_reset.txt and PREFIX_amp_0.txt to PREFIX_amp_2.txt
+(outputs at vcm, at outp high and at outp low) with wrdata (frequency, real
+and imaginary part of T) into the run folder, $SIGNOFF_DIR.
 """
 
 import argparse
@@ -27,11 +28,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
 
-    pm_amp, cross_amp = margins(folder / f"{args.prefix}_amp.txt")
+    pm_amp, cross_amp = margins(folder / f"{args.prefix}_amp_0.txt")
+    swing = [margins(folder / f"{args.prefix}_amp_{point}.txt") for point in (1, 2)]
     pm_reset, cross_reset = margins(folder / f"{args.prefix}_reset.txt")
 
     print(f"pm_deg = {pm_amp:.2f}")
     print(f"ugf_mhz = {cross_amp / 1e6:.3f}")
+    print(f"pm_worst_deg = {min([pm_amp] + [pm for pm, _ in swing]):.2f}")
+    print(f"ugf_worst_mhz = {min([cross_amp] + [cross for _, cross in swing]) / 1e6:.3f}")
     print(f"pm_reset_deg = {pm_reset:.2f}")
     print(f"ugf_reset_mhz = {cross_reset / 1e6:.3f}")
     return 0

@@ -7,27 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -55 80 45 {}
-T {@symname} -60 -79 0 0 0.3 0.3 {}
-T {@name} -60 49 0 0 0.2 0.2 {}
-L 4 -100 -35 -80 -35 {}
-B 5 -102.5 -37.5 -97.5 -32.5 {name=outp dir=inout}
-T {outp} -76 -41 0 0 0.15 0.15 {}
-L 4 100 -35 80 -35 {}
-B 5 97.5 -37.5 102.5 -32.5 {name=outn dir=inout}
-T {outn} 76 -41 0 1 0.15 0.15 {}
-L 4 -100 -15 -80 -15 {}
-B 5 -102.5 -17.5 -97.5 -12.5 {name=vcm dir=inout}
-T {vcm} -76 -21 0 0 0.15 0.15 {}
-L 4 100 -15 80 -15 {}
-B 5 97.5 -17.5 102.5 -12.5 {name=cmfbn dir=inout}
-T {cmfbn} 76 -21 0 1 0.15 0.15 {}
-L 4 -100 5 -80 5 {}
-B 5 -102.5 2.5 -97.5 7.5 {name=cmfbp dir=inout}
-T {cmfbp} -76 -1 0 0 0.15 0.15 {}
-L 4 100 5 80 5 {}
-B 5 97.5 2.5 102.5 7.5 {name=vdd dir=inout}
-T {vdd} 76 -1 0 1 0.15 0.15 {}
-L 4 -100 25 -80 25 {}
-B 5 -102.5 22.5 -97.5 27.5 {name=vss dir=inout}
-T {vss} -76 19 0 0 0.15 0.15 {}
+B 4 -80 -60 80 40 {}
+T {@symname} -60 -84 0 0 0.3 0.3 {}
+T {@name} -60 44 0 0 0.2 0.2 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=outp dir=inout}
+T {outp} -76 -46 0 0 0.15 0.15 {}
+L 4 100 -40 80 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=outn dir=inout}
+T {outn} 76 -46 0 1 0.15 0.15 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vcm dir=inout}
+T {vcm} -76 -26 0 0 0.15 0.15 {}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=vbn dir=inout}
+T {vbn} 76 -26 0 1 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=cmfbn dir=inout}
+T {cmfbn} -76 -6 0 0 0.15 0.15 {}
+L 4 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=cmfbp dir=inout}
+T {cmfbp} 76 -6 0 1 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vdd dir=inout}
+T {vdd} -76 14 0 0 0.15 0.15 {}
+L 4 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+T {vss} 76 14 0 1 0.15 0.15 {}

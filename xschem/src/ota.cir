@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * ota.cir  feedforward-regulated folded cascode, inverter-based input
 * ---------------------------------------------------------------------------
-.cell ota inp inn outp outn cmfbn cmfbp ota_rst vdd vss
+.cell ota inp inn outp outn cmfbn cmfbp vb6 vb7 ota_rst vdd vss
 
 * Half a takes inp and drives outn, half b takes inn and drives outp.
 
@@ -47,28 +47,14 @@ Cf7b g7b  d3a   cap_cmim w=15.5u l=15.5u                   ; twin of Cf7a
 * correcting from one row to the next.
 M9n  rst_b ota_rst vss vss sg13_lv_nmos w=0.5u l=0.13u     ; reset inverter, drives four small gates
 M9p  rst_b ota_rst vdd vdd sg13_lv_pmos w=1u l=0.13u       ; twice the NMOS
-M10a g6a  ota_rst vb6  vss  sg13_lv_nmos w=0.15u l=8u      ; refresh, 0.25 to 0.5 MOhm over the corners, 4 fC of channel charge
-M11a g6a  rst_b   vb6  vdd  sg13_lv_pmos w=0.15u l=8u      ; complement, cancels part of the injection
-M10b g6b  ota_rst vb6  vss  sg13_lv_nmos w=0.15u l=8u      ; twin of M10a
-M11b g6b  rst_b   vb6  vdd  sg13_lv_pmos w=0.15u l=8u      ; twin of M11a
-M12a g7a  ota_rst vb7  vss  sg13_lv_nmos w=0.15u l=8u      ; as M10a for the PMOS cascode
-M13a g7a  rst_b   vb7  vdd  sg13_lv_pmos w=0.15u l=8u      ; as M11a
-M12b g7b  ota_rst vb7  vss  sg13_lv_nmos w=0.15u l=8u      ; twin of M12a
-M13b g7b  rst_b   vb7  vdd  sg13_lv_pmos w=0.15u l=8u      ; twin of M13a
-
-* Cascode gate replica
-* The divider puts the NMOS folding node near 0.14 vdd and the PMOS one near
-* 0.15 vdd below vdd. A ratio of one resistor type holds over every corner;
-* the replica currents come from rail-gated devices, not from cmfbn and
-* cmfbp, so that a start-up with the folding nodes at a rail cannot pull the
-* refresh levels with it.
-R1   vdd  tpr   vss  rhigh w=0.5u l=15.5u                  ; divider top, 36 kOhm; the string draws 4 uA
-R2   tpr  tnr   vss  rhigh w=0.5u l=72.8u                  ; divider middle
-R3   tnr  vss   vss  rhigh w=0.5u l=11.3u                   ; divider bottom, tuned so that d3a sits at 0.167 V at tt
-M14  vb6  vss   vdd  vdd  sg13_lv_pmos w=0.15u l=7u        ; 0.8 uA at tt, long and narrow so that it stays small at ff
-M15  vb6  vb6   tnr  vss  sg13_lv_nmos w=2u l=1u           ; one finger of M6 near M6's density
-M16  vb7  vdd   vss  vss  sg13_lv_nmos w=0.15u l=40u       ; 0.5 uA at tt, as M14
-M17  vb7  vb7   tpr  vdd  sg13_lv_pmos w=1.5u l=0.3u       ; half a finger of M7 near M7's density
+M10a g6a  ota_rst vb6  vss  sg13_lv_nmos w=0.3u l=8u       ; refresh, 0.25 to 0.5 MOhm over the corners, 4 fC of channel charge
+M11a g6a  rst_b   vb6  vdd  sg13_lv_pmos w=0.3u l=8u       ; complement, cancels part of the injection
+M10b g6b  ota_rst vb6  vss  sg13_lv_nmos w=0.3u l=8u       ; twin of M10a
+M11b g6b  rst_b   vb6  vdd  sg13_lv_pmos w=0.3u l=8u       ; twin of M11a
+M12a g7a  ota_rst vb7  vss  sg13_lv_nmos w=0.3u l=8u       ; as M10a for the PMOS cascode
+M13a g7a  rst_b   vb7  vdd  sg13_lv_pmos w=0.3u l=8u       ; as M11a
+M12b g7b  ota_rst vb7  vss  sg13_lv_nmos w=0.3u l=8u       ; twin of M12a
+M13b g7b  rst_b   vb7  vdd  sg13_lv_pmos w=0.3u l=8u       ; twin of M13a
 
 * Reset load
 * Switched onto the outputs only while ota_rst is high, where the loops run at
@@ -81,13 +67,3 @@ Cda  outn xda   cap_cmim w=38u l=38u                       ; 2.2 pF, keeps both 
 Cdb  outp xdb   cap_cmim w=38u l=38u                       ; twin of Cda
 M18a xda  ota_rst vss vss  sg13_lv_nmos w=0.5u l=0.13u     ; 1.6 kOhm, its zero helps both reset margins, and the backward leak is near 20 nA
 M18b xdb  ota_rst vss vss  sg13_lv_nmos w=0.5u l=0.13u     ; twin of M18a
-
-* Wire-load estimates
-CW1  d2a  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
-CW2  d2b  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
-CW3  d3a  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
-CW4  d3b  vss   cparasitic C=5f                            ; wire-load estimate, folding node and Cff route
-CW5  cmfbn vss  cparasitic C=10f                           ; wire-load estimate, gate line across M1 and M5
-CW6  cmfbp vss  cparasitic C=10f                           ; wire-load estimate, gate line across M4 and M8
-CW7  outp vss   cparasitic C=5f                            ; wire-load estimate, output route
-CW8  outn vss   cparasitic C=5f                            ; wire-load estimate, output route
