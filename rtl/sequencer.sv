@@ -61,11 +61,11 @@ module sequencer (
             cycle        <= cycle_next;
             ota_rst      <= !running_next || in_range(cycle_next, 6'd0,  6'd30)
                                           || in_range(cycle_next, 6'd44, 6'd49);
-            samp_sig_top <= running_next && in_range(cycle_next, 6'd1,  6'd16);
-            samp_sig     <= running_next && in_range(cycle_next, 6'd1,  6'd17);
-            pix_rst      <= running_next && in_range(cycle_next, 6'd19, 6'd22);
-            samp_rst_top <= running_next && in_range(cycle_next, 6'd19, 6'd29);
-            samp_rst     <= running_next && in_range(cycle_next, 6'd19, 6'd30);
+            samp_sig_top <= running_next && in_range(cycle_next, 6'd1,  6'd12);
+            samp_sig     <= running_next && in_range(cycle_next, 6'd1,  6'd13);
+            pix_rst      <= running_next && in_range(cycle_next, 6'd15, 6'd16);
+            samp_rst_top <= running_next && in_range(cycle_next, 6'd15, 6'd29);
+            samp_rst     <= running_next && in_range(cycle_next, 6'd15, 6'd30);
             row_next     <= running_next && cycle_next == 6'd31;
             hold_rst     <= running_next && cycle_next == 6'd31;
             amp          <= running_next && in_range(cycle_next, 6'd32, 6'd42);

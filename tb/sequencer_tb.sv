@@ -67,11 +67,11 @@ module sequencer_tb;
         if (position == IDLE)
             return {1'b1, {(PHASES - 1){1'b0}}};
         return {high_in(position, 0, 30) || high_in(position, 44, 49),
-                high_in(position, 1, 16),
-                high_in(position, 1, 17),
-                high_in(position, 19, 22),
-                high_in(position, 19, 29),
-                high_in(position, 19, 30),
+                high_in(position, 1, 12),
+                high_in(position, 1, 13),
+                high_in(position, 15, 16),
+                high_in(position, 15, 29),
+                high_in(position, 15, 30),
                 position == 31,
                 position == 31,
                 high_in(position, 32, 42),

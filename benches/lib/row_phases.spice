@@ -12,10 +12,10 @@
 * Row table, first and last cycle of each phase
 vota1   ota1_src  vss  pulse(0 {vdd} {start-edge}             {edge} {edge} {31*cycle-edge}          {period})
 vota2   ota2_src  vss  pulse(0 {vdd} {start+(33+amp_cycles)*cycle} {edge} {edge} {period-(33+amp_cycles)*cycle-edge} {period})
-vsst    sst_src   vss  pulse(0 {vdd} {start+1*cycle}          {edge} {edge} {16*cycle-edge}          {period})
-vss_    ss_src    vss  pulse(0 {vdd} {start+1*cycle}          {edge} {edge} {17*cycle-edge}          {period})
-vsrt    srt_src   vss  pulse(0 {vdd} {start+19*cycle}         {edge} {edge} {11*cycle-edge}          {period})
-vsr     sr_src    vss  pulse(0 {vdd} {start+19*cycle}         {edge} {edge} {12*cycle-edge}          {period})
+vsst    sst_src   vss  pulse(0 {vdd} {start+1*cycle}          {edge} {edge} {12*cycle-edge}          {period})
+vss_    ss_src    vss  pulse(0 {vdd} {start+1*cycle}          {edge} {edge} {13*cycle-edge}          {period})
+vsrt    srt_src   vss  pulse(0 {vdd} {start+15*cycle}         {edge} {edge} {15*cycle-edge}          {period})
+vsr     sr_src    vss  pulse(0 {vdd} {start+15*cycle}         {edge} {edge} {16*cycle-edge}          {period})
 vhr     hr_src    vss  pulse(0 {vdd} {start+31*cycle}         {edge} {edge} {1*cycle-edge}           {period})
 vamp    amp_src   vss  pulse(0 {vdd} {start+32*cycle}         {edge} {edge} {amp_cycles*cycle-edge}  {period})
 vht     ht_src    vss  pulse(0 {vdd} {start+32*cycle}         {edge} {edge} {hold_cycles*cycle-edge} {period})

@@ -20,14 +20,19 @@ M7   kick vbn  vss  vss  sg13_lv_nmos w=4u l=0.5u         ; releases the kick ab
 * extreme, vcm - 0.2 V or vcm + 0.2 V, so that the folding source and the
 * cascode share the window. The taps are referred to vcm, not to the rails,
 * and the two dividers draw from vcm in opposite directions.
-R2   vcm   tap6  vss rhigh w=0.5u l=43.3u                 ; with the replica current of M9, tap6 sits near 0.17 V
-R3   tap6  vss   vss rhigh w=0.5u l=14u                   ; lower leg of the tap6 divider
+R2   vcm   tap6  vss rhigh w=0.5u l=43.3u                 ; tap6 near 0.17 V
+R3   tap6  vss   vss rhigh w=0.5u l=18u                   ; lower leg of the tap6 divider
 R4   vdd   tap7  vss rhigh w=0.5u l=16.8u                 ; with the replica current of M11, tap7 sits near 0.36 of vdd - vcm below vdd
 R5   tap7  vcm   vss rhigh w=0.5u l=41.2u                 ; lower leg of the tap7 divider
 
 * NMOS cascode level
-M8   vb6  vbp  vdd  vdd  sg13_lv_pmos w=0.5u l=2u         ; one unit of M3; under about 1 uA vb6 takes microseconds to recover when the rail ramp couples the cascode gates below ground
-M9   vb6  vb6  tap6 vss  sg13_lv_nmos w=2u l=1u           ; one finger of M6 near its current density, so vb6 - VGS6 = tap6
+* M12 returns the replica current to vss, so that it does not lift tap6.
+* The replica current is large for a start-up hazard: the rail ramp couples
+* the cascode gates below ground through Cff, the refresh switches drag vb6
+* with them, and M6 stays off until vb6 has recharged the gates.
+M8   vb6  vbp  vdd  vdd  sg13_lv_pmos w=1u l=2u ng=2      ; two units of M3, half the reference current
+M9   vb6  vb6  tap6 vss  sg13_lv_nmos w=4u l=1u ng=2      ; two fingers of M6 near its current density, so vb6 - VGS6 = tap6
+M12  tap6 vbn  vss  vss  sg13_lv_nmos w=3u l=0.3u ng=2    ; two units of M1, sinks what M8 sources
 
 * PMOS cascode level
 M10  vb7  vbn  vss  vss  sg13_lv_nmos w=1.5u l=0.3u       ; one unit of M1
