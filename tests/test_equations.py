@@ -183,28 +183,55 @@ def test_coupling_capacitor_is_found_on_its_gate_net():
         equations_bench.coupling_capacitors(".subckt other a b\n.ends", "g6a")
 
 
-def loop_files(folder, margin_amp, margin_reset):
-    """Return ratios of two poles, the second placed for the given margins."""
+def loop_files(folder, margins_amp, margin_reset, crossings_amp=(10e6, 10e6, 10e6)):
+    """Return ratios of two poles, the second placed for the given margins.
+
+    The amplify files are the outputs at vcm, at outp high and at outp low.
+    """
     freq = np.logspace(3, 9.5, 261)
-    for name, margin in (("amp", margin_amp), ("reset", margin_reset)):
-        cross = 10e6
+    cases = [(f"amp_{point}", margin, cross)
+             for point, (margin, cross) in enumerate(zip(margins_amp, crossings_amp))]
+    for name, margin, cross in cases + [("reset", margin_reset, 10e6)]:
         second = cross / math.tan(math.radians(90 - margin))
         shape = 1 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / second))
         gain = 1 / abs(1 / ((1 + 1j * cross / 1e3) * (1 + 1j * cross / second)))
         write_response(folder / f"loop_{name}.txt", freq, gain * shape)
 
 
-def test_loop_post_prints_both_margins(tmp_path, capsys):
-    loop_files(tmp_path, 75.0, 50.0)
+def printed_loop(tmp_path, capsys):
     assert loop_post.main(["--folder", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_loop_post_prints_both_margins(tmp_path, capsys):
+    loop_files(tmp_path, (75.0, 75.0, 75.0), 50.0)
+    printed = printed_loop(tmp_path, capsys)
     assert float(printed["pm_deg"]) == pytest.approx(75.0, abs=0.5)
     assert float(printed["pm_reset_deg"]) == pytest.approx(50.0, abs=0.5)
     assert float(printed["ugf_mhz"]) == pytest.approx(10.0, rel=0.02)
 
 
+@pytest.mark.parametrize("margins, crossings", [
+    ((75.0, 62.0, 70.0), (10e6, 12e6, 8e6)),
+    ((75.0, 70.0, 62.0), (10e6, 8e6, 12e6)),
+])
+def test_loop_post_takes_the_worst_output_point(tmp_path, capsys, margins, crossings):
+    loop_files(tmp_path, margins, 50.0, crossings)
+    printed = printed_loop(tmp_path, capsys)
+    assert float(printed["pm_deg"]) == pytest.approx(75.0, abs=0.5)
+    assert float(printed["pm_worst_deg"]) == pytest.approx(62.0, abs=0.5)
+    assert float(printed["ugf_worst_mhz"]) == pytest.approx(8.0, rel=0.02)
+
+
+def test_loop_post_fails_without_an_output_point(tmp_path):
+    loop_files(tmp_path, (75.0, 70.0, 72.0), 50.0)
+    (tmp_path / "loop_amp_2.txt").unlink()
+    with pytest.raises(ValueError):
+        loop_post.main(["--folder", str(tmp_path)])
+
+
 def test_loop_post_fails_without_its_files(tmp_path):
-    loop_files(tmp_path, 75.0, 50.0)
+    loop_files(tmp_path, (75.0, 75.0, 75.0), 50.0)
     (tmp_path / "loop_reset.txt").unlink()
     with pytest.raises(ValueError):
         loop_post.main(["--folder", str(tmp_path)])
