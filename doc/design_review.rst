@@ -114,3 +114,53 @@ Rows named in the last column are rows of ``signoff/channel.toml``.
      - The sequencer waits in an idle state with only ota_rst high, entered
        at reset and after cycle 49, and left only on row_start.
      - Sequencer testbench (no pix_rst or row_next without row_start).
+
+2. Findings on the first channel on transistors
+===============================================
+
+The first whole channel was reviewed by reading every cell, bench and
+measurement, and by rerunning single benches at single corners. The table
+below lists each finding with its fix. Figures in the fix column are from
+the schematic unless they name the extracted core, and come from
+``signoff sim`` on the bench named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The CMFB averaging resistors had their body on the output that each
+       hangs from, which the kit's LVS cannot draw. With the body on the
+       substrate the start-up row read 20.5 mV at ss_cold, and an n-well
+       per resistor cost about 25 ns of settling.
+     - high
+     - Each resistor is fifty rhigh segments on the substrate, drawn
+       interleaved with its twin. The sense node cm then lags the outputs
+       by R C times the rail slope during a ramp, so Ca was cut from
+       0.1 pF to 50 fF. The start-up row reads 8.1 mV at ss_cold.
+     - Row startup at every corner; LVS of ota_core.
+   * - S2
+     - The OTA bias was (vdd - VGS) over an rppd resistor, so power fell
+       from 161 uW at tt to 84 uW at ss_cold and settling took 173.3 ns.
+     - high
+     - A constant-gm reference (new cell ota_bias) whose diode runs at the
+       current density of the input M2a. gm of M2a stays within 0.58 to
+       0.66 mS over seven corners and crossings; the loop crossover at
+       ss_cold rose from 10.3 to 16.9 MHz and settling to 131.6 ns.
+     - Rows loop_crossover, loop_crossover_temps and settling.
+   * - S3
+     - The cascode refresh levels were fractions of vdd, so at ff, 85 C,
+       1.08 V the folding source M5a entered triode.
+     - medium
+     - The levels are referred to vcm: each folding node is placed midway
+       between its rail and the output's extreme, d3 near 0.17 V and d2
+       near 0.36 (vdd - vcm) below vdd, from replicas of M6 and M7 at their
+       own current density. At 85 C and at 1.08 V no level gives 50 mV to
+       both devices of a stack, see signoff/pending.
+     - Rows ota_gain_supply and ota_saturation_supply (vdd 1.08 and
+       1.32 V at every corner); the crossings record.

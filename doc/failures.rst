@@ -149,3 +149,49 @@ no DC path, and the reset operating point did not converge at ss and 85 C
 even without the OTA. The AC decks tie each floating gate to its reset
 value with a 1e12 H inductor (open at every analysed frequency), and the
 loop and noise decks add a 10 GOhm shunt on every node (rshunt).
+
+18. Constant-gm reference that did not hold the OTA's gm
+========================================================
+
+The first constant-gm reference had its diode at 4u/1u, four times the
+current density of the input M2a. The OTA's input gm still fell to 0.66 of
+its typical value at ss_cold (bench ota_op, schematic), because the two
+devices sat at different inversion levels. With the diode at the input
+pair's density (6u/0.3u in 1.5 um units) gm of M2a holds within 0.58 to
+0.66 mS over the three corners and four crossings. Shortening the level
+shifter tails to the diode's 0.3 um, so that they mirror it exactly, halved
+gm at ss_cold again (0.27 mS), because the tails then lose current to
+drain-induced barrier lowering at their 0.17 V. The tails keep 1 um.
+
+19. Refresh levels that tracked the saturation voltage
+======================================================
+
+Replica diodes at a higher current density than the cascodes put the NMOS
+folding node at 0.11 V at ss_cold and 0.25 V at ff_hot, so M5 ran at 10 mV
+of margin at ss_cold and M6 at -36 mV at ff_hot (bench ota_op). Both
+devices of a folding stack share a fixed window below the output's
+extreme, so the level that suits both is the middle of that window, near
+0.17 V at every corner. The levels now come from taps referred to vcm.
+
+20. Start-up margin lost to a larger Ca
+=======================================
+
+With the averaging resistors on the substrate, a Ca of 0.3 pF per side gave
+44.5 mV of common-mode error at ss_cold on the start-up bench against
+19.6 mV at 0.1 pF. During the rail ramp the sense node cm lags the outputs
+by the resistors' RC times the ramp's slope, and a larger Ca lengthens
+that RC. Ca is now 50 fF, which gives 8.1 mV and also raised the
+common-mode margin by about 6 degrees.
+
+21. First read wrong after power-up
+===================================
+
+After the bias change the first row of the channel bench read -0.327 V in
+place of about -0.411 V at tt, while the later rows were right. The rail
+ramp couples the NMOS cascode gates below ground through Cff, the refresh
+switches drag vb6 down with them, and a replica current of 0.23 uA needed
+several microseconds to recharge about 2 pF, so M6 stayed off and the
+outputs sat near 0.78 V. The replica now carries half the reference
+current (1.8 uA at tt), and M12 returns that current to vss so that it does
+not lift the divider tap. The core is settled about 3.3 us after power-up
+at ss_cold.
