@@ -216,12 +216,12 @@ kT/C, at 85 C. No figure is from an extracted layout yet.
      - startup
    * - Channel noise, column referred, 85 C
      - 300
-     - 317 (ff_hot)
+     - 315 (ff_hot)
      - uV
      - noise
    * - Channel power, tt
      - 250
-     - 161
+     - 165
      - uW
      - channel
    * - OTA DC gain, outputs at vcm plus and minus 0.2 V
@@ -231,12 +231,12 @@ kT/C, at 85 C. No figure is from an extracted layout yet.
      - ota_op
    * - Column at full scale
      - 1.2 min
-     - 1.38 (ss_cold)
+     - 1.39 (ss_cold)
      - V
      - pixel_op
    * - Column sink current
      -
-     - 5.8 to 17.2
+     - 7.4 to 12.1
      - uA
      - pixel_op
    * - Column-to-column gain mismatch, 30 samples at tt

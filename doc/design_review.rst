@@ -77,8 +77,8 @@ Rows named in the last column are rows of ``signoff/channel.toml``.
      - The OTA noise line left out the folding sources.
      - medium
      - The OTA line of the noise budget is 120 uV.
-     - Noise bench, which prints each budget line. Per-device
-       contributions are not listed yet (signoff/pending).
+     - Noise bench, which prints each budget line and the largest devices
+       of each configuration.
    * - 9
      - sg13_hv devices see 3.63 V at the top of the pixel rail against a
        3.3 V rating.

@@ -74,38 +74,256 @@ a crossover of at least 8.5 MHz at ss_cold.
 ========
 
 The channel noise at 85 C, referred to the column line and without the
-photodiode's reset noise, must stay below 300 uV rms. The lines below sum to
-235 uV in quadrature. The noise bench estimates each line from .noise and
-from the kT/C of the netlist's sampling capacitors, because ngspice has no
-periodic noise analysis. The pixel and amplify lines weight the .noise
-spectrum by the difference of the two instants at which a source is seen
-(260 ns between the signal and reset samples, 220 ns between the opening of
-ota_rst and the hold), which takes out the 1/f noise that both share. The
-first-cut figures below are the range over the three corners, all at 85 C
-(bench noise).
+photodiode's reset noise, must stay below 300 uV rms at every corner. The
+budget splits it into the lines of the table in section 3.5, which sum to
+235 uV in quadrature. ngspice has no periodic noise analysis, so the noise
+bench estimates each line from .noise of the configuration that the channel
+is in at each sampling instant, weights each source by the transfer that
+the row's timing gives it, and adds the kT/C of the sampling capacitors. The
+capacitances come from the netlist: the kit's cap_cmim and cparasitic
+devices, each simulated alone, and the operating-point gate capacitances of
+the devices on each floating node.
+
+3.1 Sampling instants
+---------------------
+
+Four instants of the row set the noise. The table below gives them with the
+sequencer's timing of the datasheet, section 4 (Row timing).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 48
+   :widths: 22 12 66
 
-   * - Contributor
+   * - Instant
+     - Time
+     - What is frozen
+   * - Signal sample, samp_sig_top falls
+     - 340 ns
+     - Charge on the top plate of CS+
+   * - Reset sample, samp_rst_top falls
+     - 600 ns
+     - Charge on the top plate of CS-
+   * - Reset instant t1, ota_rst falls
+     - 620 ns
+     - Charge on the OTA inputs and on the OTA's cascode gates
+   * - Hold instant t2, hold_track falls
+     - 840 ns
+     - The held output
+
+The column is therefore seen twice, T = 260 ns apart, and the OTA twice,
+T = 220 ns apart.
+
+3.2 Transfers
+-------------
+
+**Pixel and sink.** The pixel follower, the select switch, the column line
+and the sink reach the column at both samples, and the output takes their
+difference. A source of density S(f) at the bottom plate of CS therefore
+enters as S(f) 2 (1 - cos 2 pi f T) with T = 260 ns, which takes out its
+low-frequency part.
+
+**Top-plate switches.** Each top-plate switch leaves its plate with a charge
+of rms sqrt(kT Ctop), where Ctop is the capacitance on the top plate with
+the bottom plate on the column (CS and the plate's parasitics). Amplify
+moves that charge to CF, so it reads as sqrt(kT Ctop) / CS on the column.
+The bottom-plate switch opens afterwards with the top plate already
+floating, so its noise leaves no charge on the top plate.
+
+**Summing node of the OTA.** When the CF switch opens at t1, each OTA input
+keeps the charge Q1 = (CF + COS + Cin) vin - CF vout - COS vcos, where Cin
+is all other capacitance on the input (gate and switch capacitance). In
+amplify CS joins the node, and charge conservation gives at t2::
+
+    vout(t2) = b vin(t2) - Q1 / CF
+
+An input-referred OTA noise e sets vin = -e at both instants, so it reaches
+the held output as b e(t2) - a e(t1), with::
+
+    a = (COS + Cin) / CF,    b = 1 + (CS + COS + Cin) / CF
+
+Because the CS top plates were sampled to vcm and not to the OTA input, the
+two coefficients differ by 1 + CS/CF = 3, and the OTA's low-frequency noise
+does not cancel. The capacitances below are the bench's at tt and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Source
+   * - CS
+     - 503 fF
+     - Four cap_cmim units of cr_network
+   * - CF
+     - 251 fF
+     - Two cap_cmim units
+   * - COS
+     - 90.2 fF
+     - One cap_cmim
+   * - Cin
+     - 138 fF
+     - Input node with its neighbours pinned, less CF and COS
+   * - Ctop
+     - 509 fF
+     - Top plate with the bottom plate on the column
+   * - a
+     - 0.91
+     - (COS + Cin) / CF
+   * - b
+     - 3.93
+     - 1 + (Ctop + COS + Cin) / CF
+
+**Cascode gates.** The gates of M6 and M7 are refreshed during ota_rst and
+float from t1 on, coupled through Cff to the folding nodes of the other
+half. Any voltage that an OTA source puts on a folding node during reset is
+stored on Cff at t1 and released in amplify, so the summing-node charge
+alone does not give the reset instant's share. The bench therefore treats
+every node that ota_rst drives and that floats afterwards as an island s
+with charge Qs, and measures the held output Gs for each coulomb left on
+it (an AC current into the island in the amplify configuration at 30 kHz,
+where the island integrates). The reset instant's share is then::
+
+    x1 = sum over s of Gs Qs(t1)
+
+with Qs written from the island's capacitors and gate capacitances and its
+neighbours' voltages. At tt Gs is 3.96 V/pC for each OTA input (1/CF within
+0.5%), 0.72 V/pC for the M7 gates, 0.05 V/pC for the M6 gates and nothing
+for the reset load. A transient at ff_hot checks x1: a 100 nA current
+across M2a's channel during reset only moves the held output by -0.111 mV,
+x1 predicts -0.106 mV, and the summing-node charge alone -0.160 mV. The
+same current in amplify only gives +0.490 mV against the amplify deck's
++0.488 mV.
+
+**Hold switch.** The amplify deck integrates the track switch's noise on
+the hold capacitors, so the kT/C of the hold instant is in the amplify
+figure. The hold_rst and amp switches close but do not open before t2.
+
+3.3 Weighting of each source
+----------------------------
+
+The reset deck gives each device's density A1 at the probe x1, and the
+amplify deck its density A2 at the held output. A device that reaches the
+output at both instants enters as::
+
+    |A2 + s A1 exp(-j 2 pi f T)|^2,    T = 220 ns
+
+where s is -1 when its two transfers have opposite signs at low frequency
+and +1 when they have the same sign. The bench finds s for the twelve OTA
+devices with the largest share at both instants by a current across each
+device's channel at 30 kHz in both decks; all twelve have s = -1 at every
+corner. Other devices count as independent at the two instants (s = 0).
+Output-referred figures are divided by the gain CS/CF of the netlist.
+
+Three generators need care in .noise:
+
+- The shot noise of gate and junction leakage (igs, igd, ibs, ibd) flows in
+  amplify into the floating nodes, where .noise integrates it down to 1 Hz
+  and reads up to 1.1 mV. The circuit collects it only from t1 to t2, so
+  the bench weights it by 2 (1 - cos 2 pi f T) with T = 220 ns.
+- The kit's PSP models give induced gate noise (igig) quasi-statically, so
+  it keeps rising above each device's transit frequency (0.1 to 1 GHz
+  here). It is counted up to 1 GHz, every other generator up to 20 GHz.
+- In ngspice's integrated plot (noise2) the total that it gives for each
+  compiled device is wrong; the bench adds that device's generators
+  instead, and checks its own integral of every device against them
+  within 3%.
+
+The bench also checks that rhigh and rppd give kT/C on 1 pF within 5%,
+that every .noise run uses the Sparse solver (KLU stops .noise), and that
+the devices of each run add up to its total. Floating nodes are held by a
+1e15 H inductor to the node that sets their level (the OTA inputs to the
+opposite output, so CF starts discharged; the cascode gates and the reset
+load to their reset levels; the sampling plates to vcm or the column),
+which is open above 1 Hz and adds no noise. No node has a shunt resistor.
+
+3.4 Pixel and sink line
+-----------------------
+
+With the first cut's sink and pixel the line is 213 uV at ff_hot (194 uV
+in the earlier estimate). Per device, the mirror gate filter resistor R12
+gives 151 uV, because the gate node of the mirror
+carries about kT/C of its 1 pF over the two samples, and the mirror M3
+gives 98 uV, the reference diode M1 58 uV and the column line 77 uV. The
+line was reduced as follows, each step with the sink_compliance and
+column_headroom rows met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - Line at ff_hot
+     - Knee at ff_hot
+   * - First cut
+     - 213 uV
+     - 0.267 V
+   * - C1 from 1 to 4 pF at the same 0.45 us corner
+     - 163 uV
+     - 0.267 V
+   * - Select switch 4.5 um, follower 3 um
+     - 147 uV
+     - 0.268 V
+   * - rppd reference string at 2.4 uA, mirror ratio 4
+     - 141 uV
+     - 0.249 V
+   * - M3 24/4 um, M4 80/1 um, cascode tap at 0.7 segment, C1 3 pF
+     - 123 uV
+     - 0.269 V
+
+Below about 120 uV the line is held by three things. The mirror M3 gives
+most of what is left (68 uV at ff_hot); its current noise is about
+4kT I / Vsat, and the knee limits Vsat, so lowering it further costs about
+10 mV of knee for each 2 uV of noise. The column line's own resistance
+gives 77 uV at the end where it is sampled, which only more capacitance on
+the column would lower, at the cost of the column's settling. The follower
+gives 44 uV at 2 fF of gate load on the photodiode.
+
+3.5 Figures
+-----------
+
+The lines of the budget and the bench's figures at 85 C are given below.
+The weighted figures are the row's; the unweighted ones are ngspice's own
+integrals, each instant alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Line
      - Budget (uV)
-     - First cut (uV)
-   * - kT/C of the two samples on CS (0.5 pF each)
+     - tt (uV)
+     - ss_cold (uV)
+     - ff_hot (uV)
+   * - kT/C of the two samples on CS
      - 141
-     - 134 to 148
-   * - OTA and hold capacitor during amplify
-     - 120
-     - 35 to 147
-   * - Pixel source follower and column sink, two samples
+     - 141
+     - 135
+     - 149
+   * - Pixel and sink, two samples
      - 80
-     - 122 to 194 (over its share)
-   * - OTA reset and COS sampling
-     - 120
-     - 135 to 141 (over its share)
-   * - Total
+     - 112
+     - 103
+     - 123
+   * - OTA, switches and hold, reset and hold instants (unweighted reset, amplify)
+     - 170
+     - 236 (166, 198)
+     - 194 (150, 151)
+     - 249 (184, 206)
+   * - Total (row at most 300)
      - 235
-     - 228 to 317 (ff_hot misses)
+     - 297
+     - 258
+     - 315
+
+The row is missed at ff_hot by the OTA line. Without the pixel and sink
+line the total there would still be 290 uV. The largest devices at ff_hot
+are the OTA's PMOS folding sources M8a and M8b (85 uV each, mostly in
+amplify), its CF shorting switches M17 and M19 (91 and 93 uV, the kT/C
+that the CF switch leaves on 456 fF of input node) and its PMOS cascodes
+M7a and M7b (71 uV each). All of them belong to the OTA core, and the
+bench recomputes every one of these figures from the netlist that it is
+given.
 
 4. Power
 ========
@@ -124,10 +342,10 @@ Power at nominal supplies and 27 C must stay below 250 uW.
      - ota_core draws 96.5 uA at tt, 116 uW (bench startup)
    * - Column sink and its reference, pixel rail
      - 50
-     - Sink and reference 35.8 uW at tt (bench pixel_op)
+     - Sink and reference 39.5 uW at tt (bench pixel_op)
    * - Switch drivers, level shifters, sample-and-hold
      - 30
      - Included in the total
    * - Total, channel bench
      - 200
-     - 161 uW at tt (bench channel)
+     - 165 uW at tt (bench channel)

@@ -149,3 +149,80 @@ no DC path, and the reset operating point did not converge at ss and 85 C
 even without the OTA. The AC decks tie each floating gate to its reset
 value with a 1e12 H inductor (open at every analysed frequency), and the
 loop and noise decks add a 10 GOhm shunt on every node (rshunt).
+
+18. Noise of the shunt resistors
+================================
+
+The amplify and reset .noise decks gave their floating nodes a DC path
+through a 10 GOhm shunt on every node. Below about 30 Hz each shunt
+delivered its node's whole kT/C, which the time weighting then counted as
+low-frequency noise of the circuit. The noise decks now hold each
+floating node with a 1e15 H inductor to the node that sets its level, which
+is open above 1 Hz and noiseless, and have no shunt.
+
+19. Leakage integrated on the floating nodes
+============================================
+
+Without the shunts the amplify deck read 1.13 mV at ff_hot. The shot noise
+of gate leakage in M3a and M7a (igs, igd) flowed into the OTA inputs and
+the cascode gates, which float in amplify, and .noise integrated it from
+1 Hz up, rising as 1/f below 1 MHz. The circuit collects that charge only
+from the opening of ota_rst to the hold, so the bench now weights the
+leakage generators by 2 (1 - cos 2 pi f 220 ns), which gives the integral
+over that window.
+
+20. State of the cascode gates at the reset instant
+===================================================
+
+A probe of the summing-node charge alone predicted -0.160 mV at the held
+output for a 100 nA current across M2a during reset, against -0.111 mV in
+transient. The cascode gates float from the opening of ota_rst and hold,
+on Cff, the folding-node voltages of the reset phase; at 0.72 V/pC the M7
+gates reach the output a fifth as strongly as the inputs. The reset probe
+now adds the charge of every island, weighted by its measured charge gain,
+and predicts -0.106 mV. A first transient check disagreed by a factor of
+twelve, because the floating sampling plates took different operating
+points in the two runs; the check now holds the plates with 1 GOhm.
+
+21. Device totals of the integrated noise plot
+==============================================
+
+The per-device totals of ngspice's noise2 plot did not add up to its own
+total (0.97 mV against 0.25 mV in the pixel deck), while each generator's
+total matched the integral of its density within 0.1%. The device total is
+wrong for the kit's compiled (OSDI) models. The bench adds each device's
+generators instead and checks its own integral of every device against
+them.
+
+22. Induced gate noise above the transit frequency
+==================================================
+
+The reset figure at ff_hot was 210 uV over a 20 GHz band, and 128 uV of it
+was induced gate noise, mostly of M3a and M3b, whose transit frequency is
+near 100 MHz. Below 1 GHz that noise was 39 uV. The kit's PSP model computes that noise
+quasi-statically, so it rises without bound above the transit frequency.
+The bench counts igig up to 1 GHz and every other generator up to 20 GHz.
+
+23. Input capacitance with the crowbar closed
+=============================================
+
+Driven one side at a time in the amplify configuration, the OTA input
+read 782 fF at ss_cold instead of about 1060 fF, because the crowbar puts
+CS+ in series with CS-. The hold-instant coefficient b now comes from the
+island capacitance of the input and the top-plate capacitance.
+
+24. Pixel and sink line over its share
+======================================
+
+The line was 213 uV at ff_hot against 80 uV. The mirror's gate filter gave
+151 uV: the gate node carries about kT/C of its 1 pF over the two samples
+whatever the filter resistor is, unless the corner lies far below
+1/(2 pi 260 ns). The rhigh reference string spread the sink current over
+5.8 to 17.2 uA, and the 17.2 uA at ff_hot took the knee that the mirror
+needed to lower its gm. The filter capacitor is now 3 pF at the same
+0.45 us (150 kOhm), the string is rppd at 2.4 uA with a mirror ratio of 4
+(7.4 to 12.1 uA over the corners), the mirror runs at a lower gm/Id with a
+wider cascode, the select switch is 4.5 um and the follower 3 um. The line
+is 123 uV at ff_hot with the knee at 0.269 V. What is left is the mirror's
+own noise, bounded by the knee, the column line's resistance and the
+follower (Error budget of the channel, section 3.4).
