@@ -110,7 +110,7 @@ sequencer's timing of the datasheet, section 4 (Row timing).
      - 840 ns
      - The held output
 
-The column is therefore seen twice, T = 260 ns apart, and the OTA twice,
+The column is therefore seen twice, T = 340 ns apart, and the OTA twice,
 T = 220 ns apart.
 
 3.2 Transfers
@@ -119,7 +119,7 @@ T = 220 ns apart.
 **Pixel and sink.** The pixel follower, the select switch, the column line
 and the sink reach the column at both samples, and the output takes their
 difference. A source of density S(f) at the bottom plate of CS therefore
-enters as S(f) 2 (1 - cos 2 pi f T) with T = 260 ns, which takes out its
+enters as S(f) 2 (1 - cos 2 pi f T) with T = 340 ns, which takes out its
 low-frequency part.
 
 **Top-plate switches.** Each top-plate switch leaves its plate with a charge

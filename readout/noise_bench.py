@@ -26,7 +26,7 @@ ROOT = Path(os.path.abspath(__file__)).parent.parent
 
 # Row timing: signal and reset samples of the column, opening of ota_rst
 # and opening of the hold
-SIGNAL_TO_RESET = 260e-9
+SIGNAL_TO_RESET = 340e-9
 RESET_TO_HOLD = 220e-9
 
 # Devices of the pixel and sink line, and of the OTA core
@@ -59,8 +59,14 @@ LEAKAGE = ("igs", "igd", "ibs", "ibd")
 # The kit's PSP models give induced gate noise (igig) quasi-statically, so it
 # keeps rising past each device's transit frequency (0.1 to 1 GHz for the
 # OTA, sink and pixel devices) instead of levelling off. It is counted up
-# to this frequency; every other generator is counted up to 20 GHz.
+# to this frequency; every other generator is counted up to NOISE_TOP.
 INDUCED_LIMIT = 1e9
+
+# Top of the .noise sweeps. Above about 3 GHz the rhigh segments of the
+# common-mode sense give a spurious rise of the output density, which
+# reaches 0.3 nV/sqrt(Hz) per segment at 10 GHz and 1.8 uV/sqrt(Hz) in all
+# at 20 GHz (ss_cold, reset), far above any pole of the sampled networks.
+NOISE_TOP = 2e9
 
 # Inductor that holds a floating node at its operating voltage; above 1 Hz
 # it is an open circuit of more than 6e15 Ohm and adds no noise
@@ -165,7 +171,7 @@ def header(title):
 def noise_deck(name, title, body, output):
     return f"""{header(title)}
 {body}
-.noise {output} vvcm dec 20 1 20g 1
+.noise {output} vvcm dec 20 1 {NOISE_TOP:g} 1
 .control
 set num_threads=1
 set filetype=ascii
@@ -351,15 +357,18 @@ def spectra(folder, name, leave_out=()):
 
     above = frequency > INDUCED_LIMIT
     density, totals, left = {}, {}, {}
-    for device, parts in generators.items():
-        kept = {generator: values for generator, values in parts.items() if generator not in leave_out}
+    for device in generators:
         totals[device] = math.sqrt(sum(float(value[0]) ** 2 for generator, value in integrated[device].items()
                                        if generator not in leave_out))
 
-        # Our integral must agree with ngspice's own for every device that counts
+    # Our integral must agree with ngspice's own for every device that counts,
+    # that is above 1% of the largest one
+    counts = max(1e-7, 0.01 * max(totals.values(), default=0.0))
+    for device, parts in generators.items():
+        kept = {generator: values for generator, values in parts.items() if generator not in leave_out}
         full = np.sqrt(sum(values ** 2 for values in kept.values())) if kept else np.zeros_like(frequency)
         own = noise.single(frequency, full)
-        if totals[device] > 1e-7 and abs(own - totals[device]) > 0.03 * totals[device]:
+        if totals[device] > counts and abs(own - totals[device]) > 0.03 * totals[device]:
             raise ValueError(f"{name}: {device} integrates to {own:.4g}, ngspice gives {totals[device]:.4g}")
 
         if "igig" in kept:

@@ -25,7 +25,7 @@ M2   bias_n  bias_c ref_mid vss sg13_hv_nmos w=20u l=1u ng=4 ; cascode, four uni
 
 * Mirror gate filter
 * The gate node's noise reaches the column as about kT/C over the two
-* samples, unless the filter's corner lies far below 1/(2 pi 260 ns). The
+* samples, unless the filter's corner lies far below 1/(2 pi 340 ns). The
 * corner cannot go lower without slowing the power-up, so C1 is large.
 R12  bias_n bias_f vss rhigh w=0.5u l=50u b=0     ; 150 kOhm filter resistor, no DC current
 C1   bias_f vss cap_cmim w=44.7u l=44.7u          ; 3 pF, corner at 350 kHz; the first cut's 0.45 us keeps the power-up time
