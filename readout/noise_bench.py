@@ -56,17 +56,15 @@ NETWORK = {
 # collects it only between the opening of ota_rst and the hold.
 LEAKAGE = ("igs", "igd", "ibs", "ibd")
 
-# The kit's PSP models give induced gate noise (igig) quasi-statically, so it
-# keeps rising past each device's transit frequency (0.1 to 1 GHz for the
-# OTA, sink and pixel devices) instead of levelling off. It is counted up
-# to this frequency; every other generator is counted up to NOISE_TOP.
-INDUCED_LIMIT = 1e9
-
-# Top of the .noise sweeps. Above about 3 GHz the rhigh segments of the
-# common-mode sense give a spurious rise of the output density, which
-# reaches 0.3 nV/sqrt(Hz) per segment at 10 GHz and 1.8 uV/sqrt(Hz) in all
-# at 20 GHz (ss_cold, reset), far above any pole of the sampled networks.
-NOISE_TOP = 2e9
+# Top of the .noise sweeps. Above about 1 GHz the kit's models stop being
+# physical: the PSP models give induced gate noise (igig) quasi-statically,
+# so it keeps rising past each device's transit frequency (0.1 to 1 GHz for
+# the OTA, sink and pixel devices), and each rhigh segment of the
+# common-mode sense gives a spurious rise of the output density from about
+# 1.2 GHz (0.4 nV/sqrt(Hz) per segment at 2 GHz at tt, 85 C, 1.8 uV/sqrt(Hz)
+# in all at 20 GHz). The fastest pole of the sampled networks, a switch with
+# CS, lies near 265 MHz.
+NOISE_TOP = 1e9
 
 # Inductor that holds a floating node at its operating voltage; above 1 Hz
 # it is an open circuit of more than 6e15 Ohm and adds no noise
@@ -337,10 +335,9 @@ def spectra(folder, name, leave_out=()):
     """Densities and totals of one .noise run, by device.
 
     Returns (frequency, density, totals, left): density is what the
-    weighting uses, with induced gate noise cut at INDUCED_LIMIT; totals
-    are ngspice's own integrals over the whole band; generators named in
-    leave_out are in neither, and come back in left as densities of their
-    own.
+    weighting uses, totals are ngspice's own integrals over the whole band,
+    and generators named in leave_out are in neither and come back in left
+    as densities of their own.
     """
     names, table = noise.read_raw(folder / f"{name}_density.raw")
     if names[0] != "frequency":
@@ -355,7 +352,6 @@ def spectra(folder, name, leave_out=()):
     if set(generators) != set(integrated):
         raise ValueError(f"{name}: the density and total plots list different devices")
 
-    above = frequency > INDUCED_LIMIT
     density, totals, left = {}, {}, {}
     for device in generators:
         totals[device] = math.sqrt(sum(float(value[0]) ** 2 for generator, value in integrated[device].items()
@@ -371,8 +367,6 @@ def spectra(folder, name, leave_out=()):
         if totals[device] > counts and abs(own - totals[device]) > 0.03 * totals[device]:
             raise ValueError(f"{name}: {device} integrates to {own:.4g}, ngspice gives {totals[device]:.4g}")
 
-        if "igig" in kept:
-            kept["igig"] = np.where(above, 0.0, kept["igig"])
         density[device] = np.sqrt(sum(values ** 2 for values in kept.values())) if kept else np.zeros_like(frequency)
         dropped = [values for generator, values in parts.items() if generator in leave_out]
         if dropped:
