@@ -114,8 +114,8 @@ C2   cm   outn  cap_cmim w=5.8u l=5.8u                       ; twin of C1
 M2   su   vbn   vss  vss  sg13_lv_nmos w=16u l=1u ng=4     ; 12 uA tail at tt; 1 um against the reference diode's 0.3 um gains current at slow and cold corners, which holds the gm of M2a of the amplifier within 7 percent over the corners
 M3   xu   cm    su   vss  sg13_lv_nmos w=4u l=1u           ; sense input, moderate inversion for a moderate loop gain
 M4   cmfbp vcm  su   vss  sg13_lv_nmos w=4u l=1u           ; reference input
-M5   xu   xu    vdd  vdd  sg13_lv_pmos w=12u l=0.5u ng=4   ; load, twin of M6 so that both drains sit alike
-M6   cmfbp cmfbp vdd vdd  sg13_lv_pmos w=12u l=0.5u ng=4   ; cmfbp diode, 3 um fingers as M4 and M8 of the amplifier
+M5   xu   xu    vdd  vdd  sg13_lv_pmos w=12u l=0.8u ng=4   ; load, twin of M6 so that both drains sit alike
+M6   cmfbp cmfbp vdd vdd  sg13_lv_pmos w=12u l=0.8u ng=4   ; cmfbp diode, 3 um fingers and 0.8 um as M4 and M8 of the amplifier
 
 * Down shifter, cmfbn rises with the output common mode
 M7   sd   vbn   vss  vss  sg13_lv_nmos w=8u l=1u ng=2      ; 7 uA tail, long as M2

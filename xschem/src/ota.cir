@@ -9,15 +9,15 @@
 M1   tn   cmfbn vss  vss  sg13_lv_nmos w=110u l=0.5u ng=55 ; 45 uA at tt, 2 um fingers as in the cmfbn diode so that the mirror ratio holds
 M2a  d2a  inp   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; 23 uA in moderate inversion, most of the input gm; wider adds more input capacitance than gm
 M2b  d2b  inn   tn   vss  sg13_lv_nmos w=24u l=0.3u ng=4   ; twin of M2a
-M4   tp   cmfbp vdd  vdd  sg13_lv_pmos w=9u l=0.5u ng=3    ; 5.7 uA, 3 um fingers as in the cmfbp diode; kept below M5 so that a slewing pair cannot starve M6
+M4   tp   cmfbp vdd  vdd  sg13_lv_pmos w=9u l=0.8u ng=3    ; 5.7 uA, 3 um fingers and 0.8 um as the cmfbp diode; kept below M5 so that a slewing pair cannot starve M6
 M3a  d3a  inp   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; 2.9 uA at low density, so that VSG leaves M4 its 0.1 V at ss, -40 C; body on its source
 M3b  d3b  inn   tp   tp   sg13_lv_pmos w=40u l=0.5u ng=4   ; twin of M3a
 
 * Folding sources
 M5a  d3a  cmfbn vss  vss  sg13_lv_nmos w=20u l=0.5u ng=10  ; 7.4 uA, above all of M4 at every corner; the small PMOS input current keeps this node's gds low
 M5b  d3b  cmfbn vss  vss  sg13_lv_nmos w=20u l=0.5u ng=10  ; twin of M5a
-M8a  d2a  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.5u ng=15  ; 27 uA; no wider, because its Cgd sees the common-mode swing of d2a and slows cmfbp
-M8b  d2b  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.5u ng=15  ; twin of M8a
+M8a  d2a  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.8u ng=15  ; 27 uA; 0.8 um for about half the flicker noise of 0.3 um, the largest OTA line of the noise budget at 85 C; no wider, because its Cgd sees the common-mode swing of d2a and slows cmfbp
+M8b  d2b  cmfbp vdd  vdd  sg13_lv_pmos w=45u l=0.8u ng=15  ; twin of M8a
 
 * Cascodes
 M6a  outn g6a   d3a  vss  sg13_lv_nmos w=12u l=1u ng=6     ; 4.5 uA; 1 um for gm/gds at VDS near 0.17 V, its slow node carries only the PMOS input current
