@@ -14,7 +14,8 @@
 * The channel's rails are measured apart from the logic and the row drivers.
 * The run starts from a power-up (uic) because the sampling plates float
 * while rst_n is low and no operating point exists; rails rise in 100 ns.
-* The first row starts at 3 us, once the filtered column sink is up.
+* The first row starts at 6 us. The column sink's filtered mirror is then
+* within 3% of its current at ss_cold, and within 0.2% at tt and ff_hot.
 vvdd      vdd_src    0        pwl(0 0 100n {vdd})
 rvdd      vdd_src    vdd      1
 vvddpix   vpix_src   0        pwl(0 0 100n {vddpix})
@@ -33,7 +34,7 @@ vclk      clk_src    0        pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 rclk      clk_src    clk      50
 vrstn     rstn_src   0        pwl(0 0 200n 0 200.2n {vdd})
 rrstn     rstn_src   rst_n    50
-vstart    start_src  0        pulse(0 {vdd} 3000.1n 0.2n 0.2n 19.6n 1u)
+vstart    start_src  0        pulse(0 {vdd} 6000.1n 0.2n 0.2n 19.6n 1u)
 rstart    start_src  row_start 50
 
 xseq      clk rst_n row_start ota_rst samp_sig_top samp_sig pix_rst
@@ -104,7 +105,7 @@ xadc_n    hold_n     0        cparasitic c=20f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-.tran 0.5n 6.02u uic
+.tran 0.5n 9.02u uic
 .csparam logic_half={vdd/2}
 
 .control
@@ -163,7 +164,7 @@ meas tran hold_cm3 find hold_cm at=$&t_out3
 
 * Power of the channel over the second row
 let power = -(v(vdd_src) * i(vvdd) + v(vpix_src) * i(vvddpix))
-meas tran power_avg avg power from=4.01u to=5.01u
+meas tran power_avg avg power from=7.01u to=8.01u
 
 let step1 = col_rst1 - col_sig1
 let step2 = col_rst2 - col_sig2

@@ -4,15 +4,20 @@
 
 CROSSING_CORNERS := ss_cold_high ss_hot_low ff_hot_low ff_cold ss_cold_passives_fast ff_hot_passives_slow
 CROSSING_BENCHES := pixel_op shifter switches ota_op loop cmloop startup equations settling noise
+CROSSING_LOGS    := $(CROSSING_BENCHES:%=$(BUILD)/crossings/%.log)
 
 .PHONY: crossings
 
-# About 15 minutes on one core; the log is summarised in doc/crossings.rst
-crossings: netlists rtl
-	rm -f $(BUILD)/crossings.log
+# One bench a job, its corners in turn, because a bench's run folder is
+# shared by its corners. About 4 minutes with make -j10.
+crossings: $(CROSSING_LOGS)
+	cat $^ | grep -E '^(row |[a-z_]+ [a-z_]+)'
+
+$(BUILD)/crossings/%.log: netlists rtl
+	mkdir -p $(BUILD)/crossings
+	rm -f $@.part
 	for corner in $(CROSSING_CORNERS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner >> $(BUILD)/crossings.log 2>&1; \
-	    done; \
+	    signoff sim signoff/crossings/crossings.toml $* --corner $$corner >> $@.part 2>&1 \
+	        || echo "$* $$corner: signoff sim exited with $$?" >> $@.part; \
 	done
-	grep -E '^(row|[a-z_]+ [a-z_]+( [a-z]+=[-0-9.]+)*:)' $(BUILD)/crossings.log
+	mv $@.part $@

@@ -56,15 +56,22 @@ NETWORK = {
 # collects it only between the opening of ota_rst and the hold.
 LEAKAGE = ("igs", "igd", "ibs", "ibd")
 
-# Top of the .noise sweeps. Above about 1 GHz the kit's models stop being
-# physical: the PSP models give induced gate noise (igig) quasi-statically,
-# so it keeps rising past each device's transit frequency (0.1 to 1 GHz for
-# the OTA, sink and pixel devices), and each rhigh segment of the
-# common-mode sense gives a spurious rise of the output density from about
-# 1.2 GHz (0.4 nV/sqrt(Hz) per segment at 2 GHz at tt, 85 C, 1.8 uV/sqrt(Hz)
-# in all at 20 GHz). The fastest pole of the sampled networks, a switch with
-# CS, lies near 265 MHz.
+# Top of the .noise sweeps. Above about 1 GHz the kit's PSP models give
+# induced gate noise (igig) quasi-statically, so it keeps rising past each
+# device's transit frequency (0.1 to 1 GHz for the OTA, sink and pixel
+# devices) instead of levelling off. The fastest pole of the sampled
+# networks, a switch with CS, lies near 265 MHz.
 NOISE_TOP = 1e9
+
+# The kit's poly resistors (r3_cmc, known by their body thermal noise) stop
+# being physical at high frequency: the output density of each rhigh
+# segment of the common-mode sense rises by six orders from 250 MHz to
+# 1 GHz at ff, 85 C, 1.08 V, while every MOS device keeps falling. Their
+# generators are counted up to this frequency, where each resistor is long
+# filtered by the capacitance of its own nodes, and ngspice's totals for
+# them, which hold the rise, are not compared.
+RESISTOR = "body thermal noise"
+RESISTOR_LIMIT = 100e6
 
 # Inductor that holds a floating node at its operating voltage; above 1 Hz
 # it is an open circuit of more than 6e15 Ohm and adds no noise
@@ -335,9 +342,10 @@ def spectra(folder, name, leave_out=()):
     """Densities and totals of one .noise run, by device.
 
     Returns (frequency, density, totals, left): density is what the
-    weighting uses, totals are ngspice's own integrals over the whole band,
-    and generators named in leave_out are in neither and come back in left
-    as densities of their own.
+    weighting uses, totals are ngspice's own integrals over the whole band
+    (for the kit's resistors, our own up to RESISTOR_LIMIT), and generators
+    named in leave_out are in neither and come back in left as densities of
+    their own.
     """
     names, table = noise.read_raw(folder / f"{name}_density.raw")
     if names[0] != "frequency":
@@ -357,15 +365,20 @@ def spectra(folder, name, leave_out=()):
         totals[device] = math.sqrt(sum(float(value[0]) ** 2 for generator, value in integrated[device].items()
                                        if generator not in leave_out))
 
-    # Our integral must agree with ngspice's own for every device that counts,
-    # that is above 1% of the largest one
+    # Our integral must agree with ngspice's own for every transistor that
+    # counts, that is above 1% of the largest one
     counts = max(1e-7, 0.01 * max(totals.values(), default=0.0))
+    above = frequency > RESISTOR_LIMIT
     for device, parts in generators.items():
         kept = {generator: values for generator, values in parts.items() if generator not in leave_out}
         full = np.sqrt(sum(values ** 2 for values in kept.values())) if kept else np.zeros_like(frequency)
-        own = noise.single(frequency, full)
-        if totals[device] > counts and abs(own - totals[device]) > 0.03 * totals[device]:
-            raise ValueError(f"{name}: {device} integrates to {own:.4g}, ngspice gives {totals[device]:.4g}")
+        if RESISTOR in parts:
+            kept = {generator: np.where(above, 0.0, values) for generator, values in kept.items()}
+            totals[device] = noise.single(frequency, np.sqrt(sum(values ** 2 for values in kept.values())))
+        else:
+            own = noise.single(frequency, full)
+            if totals[device] > counts and abs(own - totals[device]) > 0.03 * totals[device]:
+                raise ValueError(f"{name}: {device} integrates to {own:.4g}, ngspice gives {totals[device]:.4g}")
 
         density[device] = np.sqrt(sum(values ** 2 for values in kept.values())) if kept else np.zeros_like(frequency)
         dropped = [values for generator, values in parts.items() if generator in leave_out]
