@@ -14,8 +14,11 @@
 * The channel's rails are measured apart from the logic and the row drivers.
 * The run starts from a power-up (uic) because the sampling plates float
 * while rst_n is low and no operating point exists; rails rise in 100 ns.
-* The first row starts at 6 us. The column sink's filtered mirror is then
-* within 3% of its current at ss_cold, and within 0.2% at tt and ff_hot.
+* Rows start at 5 us, and the first is a dummy read of pixel 1 whose result
+* is not used: its sampling plates start from ground after the power-up,
+* which the later rows never do. The column sink's filtered mirror is
+* within 3% of its current at ss_cold by the first measured row at 6 us,
+* and within 0.2% at tt and ff_hot.
 vvdd      vdd_src    0        pwl(0 0 100n {vdd})
 rvdd      vdd_src    vdd      1
 vvddpix   vpix_src   0        pwl(0 0 100n {vddpix})
@@ -34,7 +37,7 @@ vclk      clk_src    0        pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 rclk      clk_src    clk      50
 vrstn     rstn_src   0        pwl(0 0 200n 0 200.2n {vdd})
 rrstn     rstn_src   rst_n    50
-vstart    start_src  0        pulse(0 {vdd} 6000.1n 0.2n 0.2n 19.6n 1u)
+vstart    start_src  0        pulse(0 {vdd} 5000.1n 0.2n 0.2n 19.6n 1u)
 rstart    start_src  row_start 50
 
 xseq      clk rst_n row_start ota_rst samp_sig_top samp_sig pix_rst
@@ -79,7 +82,7 @@ xrow3     sel3_in rst3_in sel3 rst3_b vlogic vrow 0             row_driver
 * Photodiode model of the bench: 30 fF junction and a photocurrent. The
 * exposure runs from 0.36 us to 0.96 us, after the frame reset and before
 * the first read, and gives column steps near 0, 400 and 200 mV, so the
-* full-scale row follows the dark one.
+* full-scale row follows a dark row.
 cpd1      pd1        0        30f
 cpd2      pd2        0        30f
 cpd3      pd3        0        30f
@@ -114,11 +117,13 @@ save v(col) v(hold_p) v(hold_n) v(samp_sig_top) v(samp_rst_top) v(amp)
 + v(xdut.outp) v(xdut.outn) v(xdut.inp) v(xdut.inn) v(pd1) v(pd2) v(pd3)
 run
 
-* Column at the two sampling instants of each row
-meas tran t_sig1 when v(samp_sig_top)=$&logic_half fall=1
+* Column at the two sampling instants of each measured row. Reads 1 to 3
+* are the dark, full-scale and mid rows, the fourth, second and third of
+* the run.
+meas tran t_sig1 when v(samp_sig_top)=$&logic_half fall=4
 meas tran t_sig2 when v(samp_sig_top)=$&logic_half fall=2
 meas tran t_sig3 when v(samp_sig_top)=$&logic_half fall=3
-meas tran t_rst1 when v(samp_rst_top)=$&logic_half fall=1
+meas tran t_rst1 when v(samp_rst_top)=$&logic_half fall=4
 meas tran t_rst2 when v(samp_rst_top)=$&logic_half fall=2
 meas tran t_rst3 when v(samp_rst_top)=$&logic_half fall=3
 meas tran col_sig1 find v(col) at=t_sig1
@@ -149,7 +154,7 @@ end
 let col_move_mv = 1000 * vecmax(moves)
 
 * Held output, 60 ns after the hold opens
-meas tran t_hold1 when v(hold_track)=$&logic_half fall=1
+meas tran t_hold1 when v(hold_track)=$&logic_half fall=4
 meas tran t_hold2 when v(hold_track)=$&logic_half fall=2
 meas tran t_hold3 when v(hold_track)=$&logic_half fall=3
 let hold_diff = v(hold_p) - v(hold_n)
@@ -162,9 +167,9 @@ meas tran out3 find hold_diff at=$&t_out3
 let hold_cm = (v(hold_p) + v(hold_n)) / 2
 meas tran hold_cm3 find hold_cm at=$&t_out3
 
-* Power of the channel over the second row
+* Power of the channel over the full-scale row
 let power = -(v(vdd_src) * i(vvdd) + v(vpix_src) * i(vvddpix))
-meas tran power_avg avg power from=7.01u to=8.01u
+meas tran power_avg avg power from=6.01u to=7.01u
 
 let step1 = col_rst1 - col_sig1
 let step2 = col_rst2 - col_sig2
