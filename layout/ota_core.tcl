@@ -1,0 +1,505 @@
+# ---------------------------------------------------------------------------
+# ota_core.tcl  Magic layout of the OTA core, drawn flat
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Devices: type, finger width, length, drain, gate, source
+# ---------------------------------------------------------------------------
+set devices {
+    ota_M1     n  2     0.5   tn     cmfbn    vss
+    ota_M2a    n  6     0.3   d2a    inp      tn
+    ota_M2b    n  6     0.3   d2b    inn      tn
+    ota_M3a    p  10    0.5   d3a    inp      tp
+    ota_M3b    p  10    0.5   d3b    inn      tp
+    ota_M4     p  3     0.3   tp     cmfbp    vdd
+    ota_M5a    n  2     0.5   d3a    cmfbn    vss
+    ota_M5b    n  2     0.5   d3b    cmfbn    vss
+    ota_M6a    n  2     1     outn   g6a      d3a
+    ota_M6b    n  2     1     outp   g6b      d3b
+    ota_M7a    p  3     0.3   outn   g7a      d2a
+    ota_M7b    p  3     0.3   outp   g7b      d2b
+    ota_M8a    p  3     0.3   d2a    cmfbp    vdd
+    ota_M8b    p  3     0.3   d2b    cmfbp    vdd
+    ota_M9n    n  0.5   0.13  rst_b  ota_rst  vss
+    ota_M9p    p  1     0.13  rst_b  ota_rst  vdd
+    ota_M10a   n  0.3   8     g6a    ota_rst  vb6
+    ota_M10b   n  0.3   8     g6b    ota_rst  vb6
+    ota_M11a   p  0.3   8     g6a    rst_b    vb6
+    ota_M11b   p  0.3   8     g6b    rst_b    vb6
+    ota_M12a   n  0.3   8     g7a    ota_rst  vb7
+    ota_M12b   n  0.3   8     g7b    ota_rst  vb7
+    ota_M13a   p  0.3   8     g7a    rst_b    vb7
+    ota_M13b   p  0.3   8     g7b    rst_b    vb7
+    ota_M18a   n  0.5   0.13  xda    ota_rst  vss
+    ota_M18b   n  0.5   0.13  xdb    ota_rst  vss
+    cmfb_M2    n  4     1     su     vbn      vss
+    cmfb_M3    n  4     1     xu     cm       su
+    cmfb_M4    n  4     1     cmfbp  vcm      su
+    cmfb_M5    p  3     0.3   xu     xu       vdd
+    cmfb_M6    p  3     0.3   cmfbp  cmfbp    vdd
+    cmfb_M7    n  4     1     sd     vbn      vss
+    cmfb_M8    n  6     1     xd     cm       sd
+    cmfb_M9    n  6     1     yd     vcm      sd
+    cmfb_M10   p  4     0.5   xd     xd       vdd
+    cmfb_M11   p  4     0.5   yd     yd       vdd
+    cmfb_M12   p  3     0.5   cmfbn  xd       vdd
+    cmfb_M13   n  2     0.5   cmfbn  cmfbn    vss
+}
+
+# Capacitors: side, top plate, bottom plate, left edge, bottom edge over a row
+set capacitors {
+    cmfb_C2    5.8   cm    outn  5.5   inputs_p  2.0
+    cmfb_C1    5.8   cm    outp  27.5  inputs_p  2.0
+    ota_Cf6a   17.3  g6a   d3b   1.0   plates    0
+    ota_Cf6b   17.3  g6b   d3a   20.5  plates    0
+    ota_Cf6c   17.3  g6a   d2b   1.0   plates    21.5
+    ota_Cf6d   17.3  g6b   d2a   20.5  plates    21.5
+    ota_Cf7a   15.5  g7a   d3b   2.8   plates    43
+    ota_Cf7b   15.5  g7b   d3a   20.5  plates    43
+    ota_Cda    38    outn  xda   0.4   plates    62.7
+    ota_Cdb    38    outp  xdb   0.4   plates    104.9
+}
+
+# Averaging resistors: segments of each, finger width and length
+set segments    50
+set segment_w   0.5
+set segment_l   34
+
+# ---------------------------------------------------------------------------
+# Rows of devices, bottom to top: type, rail net, segments {left edge order}
+# ---------------------------------------------------------------------------
+set m5 {ota_M5a*2 ota_M5b*4 ota_M5a*4 ota_M5b*4 ota_M5a*4 ota_M5b*2}
+set m8 {ota_M8a ota_M8b*2 ota_M8a*2 ota_M8b*2 ota_M8a*2 ota_M8b*2 ota_M8a*2 ota_M8b*2
+        ota_M8a*2 ota_M8b*2 ota_M8a*2 ota_M8b*2 ota_M8a*2 ota_M8b*2 ota_M8a*2 ota_M8b}
+set rows [list \
+    mirror_a   n vss [list {1.37 {d ota_M1*40 d}}] \
+    mirror_b   n vss [list [list 1.81 [concat d cmfb_M13*2 $m5 cmfb_M13*2 ota_M1*15 d]]] \
+    inputs_n   n vss [list {4.1 {d ota_M6a*6 d}} {16.45 {d ota_M2a*2 ota_M2b*4 ota_M2a*2 d}} \
+                           {24.56 {d ota_M6b*6 d}}] \
+    shifters_n n vss [list {2.0 {d cmfb_M2*4 cmfb_M7*2 d}} {14.2 {d cmfb_M3 cmfb_M4 d}} \
+                           {20.9 {d cmfb_M8 cmfb_M9*2 cmfb_M8 d}} {30.3 {ota_M18a ota_M18b}} \
+                           {32.5 {ota_M9n}}] \
+    refresh_n  n vss [list {2.3 {ota_M10a ota_M10b}} {20.64 {ota_M12a ota_M12b}}] \
+    mirror_p   p vdd [list [list 1.5 {d ota_M4*3 cmfb_M6*2 cmfb_M5*4 cmfb_M6*2 d}] \
+                           [list 11.9 [concat d $m8 d]]] \
+    cascode_p  p vdd [list {4.0 {d ota_M7a*3 d}} {9.0 {ota_M9p}} {12.0 {d cmfb_M10 cmfb_M11 d}} \
+                           {17.2 {d cmfb_M12 d}} {31.68 {d ota_M7b*3 d}}] \
+    refresh_p  p vdd [list {1.8 {ota_M11a ota_M11b}} {20.52 {ota_M13a ota_M13b}}] \
+    inputs_p   p tp  [list {15.14 {d ota_M3b*2 ota_M3a*4 ota_M3b*2 d}}] \
+]
+
+# ---------------------------------------------------------------------------
+# Vertical trunks on Metal4, one column for each net
+# ---------------------------------------------------------------------------
+set columns {
+    vss    0.8    vdd    39.2
+    outn   {19.4 9.2}   outp   {20.6 30.8}
+    d2b    18.8   d2a    21.2
+    d3b    18.2   d3a    21.8
+    g6a    17.6   g6b    22.4
+    g7a    17.0   g7b    23.0
+    xda    16.4   xdb    23.6
+    inp    15.8   inn    24.2
+    vb6    15.2   vb7    24.8
+    tn     14.6   tp     25.4
+    cmfbn  14.0   cmfbp  26.0
+    ota_rst 13.4  rst_b  26.6
+    su     12.8   sd     27.2
+    xu     12.2   xd     27.8
+    yd     11.6   vcm    28.4
+    vbn    11.0   cm     {7.4 32.6}
+}
+set wide {vss 1.0 vdd 1.0}
+set ports {inp inn outp outn vcm ota_rst vdd vss}
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+proc grid {v} {return [expr {round($v * 200) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Square via stack centred on a point, one layer after another
+proc vias {x y layers {half 0.15}} {
+    foreach layer $layers {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc place {name type x y params} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sg13g2::$type $name {*}[dict merge [sg13g2::${type}_defaults] $params]
+}
+
+# A strap point joins net to its trunk at height y
+proc strap {net y x} {
+    global straps
+    dict lappend straps $net [list [grid $y] [grid $x]]
+}
+
+proc device {name} {
+    global sizes
+    if {![dict exists $sizes $name]} {error "unknown device $name"}
+    return [dict get $sizes $name]
+}
+
+set sizes [dict create]
+foreach {name type w l drain gate source} $devices {
+    dict set sizes $name [list $type $w $l $drain $gate $source]
+}
+set straps [dict create]
+set base [dict create]
+set trunks [dict create]
+
+cellname rename (UNNAMED) ota_core
+load ota_core
+snap internal
+
+# ---------------------------------------------------------------------------
+# Finger order: nets of the diffusion strips between fingers
+# ---------------------------------------------------------------------------
+proc expand {order} {
+    set fingers {}
+    foreach token $order {
+        lassign [split $token *] name count
+        if {$count eq ""} {set count 1}
+        for {set i 0} {$i < $count} {incr i} {lappend fingers $name}
+    }
+    return $fingers
+}
+
+# Each finger sits between its drain and its source, so the strips follow
+# from the first one. A dummy takes the net of the strip beside it.
+proc strips {fingers} {
+    set real [lsearch -all -not -exact $fingers d]
+    set first [lindex $real 0]
+    set last [lindex $real end]
+    lassign [device [lindex $fingers $first]] - - - drain - source
+    foreach left [list $source $drain] {
+        set nets [lrepeat [expr {$first + 1}] $left]
+        for {set k $first} {$k <= $last} {incr k} {
+            lassign [device [lindex $fingers $k]] - - - drain - source
+            if {$left eq $drain} {
+                set left $source
+            } elseif {$left eq $source} {
+                set left $drain
+            } else {
+                break
+            }
+            lappend nets $left
+        }
+        if {$k > $last} {
+            return [concat $nets [lrepeat [expr {[llength $fingers] - $last - 1}] $left]]
+        }
+    }
+    error "no strip order for $fingers"
+}
+
+# ---------------------------------------------------------------------------
+# One row of devices over its tap rail
+# ---------------------------------------------------------------------------
+# Strip nets other than the rail drop on Metal2 to tracks under the row and
+# gates rise to tracks over it, one Metal3 track for each net.
+proc row {name type rail y0 parts} {
+    global straps
+
+    set low {}
+    set high {}
+    set tallest 0
+    set plan {}
+    foreach part $parts {
+        lassign $part x0 order
+        set fingers [expand $order]
+        set nets [strips $fingers]
+        set real [lindex $fingers [lsearch -not -exact $fingers d]]
+        lassign [device $real] ptype w l
+        if {$ptype ne $type} {error "$real is not of type $type"}
+        foreach finger $fingers {
+            if {$finger ne "d" && [lrange [device $finger] 0 2] ne [list $type $w $l]} {
+                error "$finger differs in size from $real"
+            }
+        }
+        foreach net $nets {
+            if {$net ne $rail && $net ni $low} {lappend low $net}
+        }
+        foreach finger $fingers {
+            if {$finger ne "d"} {
+                set gate [lindex [device $finger] 4]
+                if {$gate ni $high} {lappend high $gate}
+            }
+        }
+        set tallest [expr {max($tallest, $w)}]
+        lappend plan [list $x0 $fingers $nets $w $l]
+    }
+
+    set yrail [expr {$y0 + 0.3}]
+    set active [expr {$y0 + 1.2 + max([llength $low] - 1, 0) * 0.51 + 0.9}]
+    set top [expr {$active + $tallest}]
+    set index 0
+    foreach net $low {
+        dict set lower $net [expr {$y0 + 1.2 + $index * 0.51}]
+        incr index
+    }
+    set index 0
+    foreach net $high {
+        dict set upper $net [expr {$top + 1.0 + $index * 0.51}]
+        incr index
+    }
+    set ceiling [expr {$top + 0.45 + [llength $high] * 0.51}]
+
+    foreach item $plan {
+        lassign $item x0 fingers nets w l
+        set nf [llength $fingers]
+        set narrow [expr {$w < 0.3}]
+        set pitch [expr {$l + ($narrow ? 0.44 : 0.38)}]
+        set xoff [expr {0.15 + ($type eq "p" ? 0.31 : 0)}]
+        set yoff [expr {$type eq "p" ? 0.31 + ($narrow ? 0.075 : 0) : 0.18}]
+        set params [list w $w l $l nf $nf topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
+        if {$narrow} {lappend params polycov 90}
+        place ${name}_$x0 sg13_lv_${type}mos $x0 [expr {$active - $yoff}] $params
+
+        # Strips
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$x0 + $xoff + $k * $pitch}]
+            set net [lindex $nets $k]
+            if {$net eq $rail} {
+                rect metal1 [expr {$x - 0.13}] $yrail [expr {$x + 0.13}] [expr {$active + 0.1}]
+            } else {
+                set y [dict get $lower $net]
+                rect metal1 [expr {$x - 0.13}] [expr {$active - 0.55}] [expr {$x + 0.13}] [expr {$active + 0.1}]
+                vias $x [expr {$active - 0.4}] via1
+                rect metal2 [expr {$x - 0.15}] [expr {$active - 0.55}] [expr {$x + 0.15}] [expr {$y - 0.15}]
+                vias $x $y via2
+                strap $net $y $x
+            }
+        }
+
+        # Gates, joined in groups of one net
+        set gtop [expr {$active + $w}]
+        set pad [expr {min(max($l - 0.04, 0.26) / 2, 1.0)}]
+        set k 0
+        while {$k < $nf} {
+            set finger [lindex $fingers $k]
+            set end $k
+            if {$finger eq "d"} {
+                set net [lindex $nets $k]
+            } else {
+                set net [lindex [device $finger] 4]
+                while {$end + 1 < $nf} {
+                    set next [lindex $fingers [expr {$end + 1}]]
+                    if {$next eq "d" || [lindex [device $next] 4] ne $net} break
+                    incr end
+                }
+            }
+            set xa [expr {$x0 + $xoff + ($k + 0.5) * $pitch}]
+            set xb [expr {$x0 + $xoff + ($end + 0.5) * $pitch}]
+            rect metal1 [expr {$xa - $pad}] [expr {$gtop + 0.15}] [expr {$xb + $pad}] [expr {$gtop + 0.45}]
+            if {$finger eq "d"} {
+                # A dummy's gate goes to its outer strip
+                set outer [expr {$k == 0 ? $x0 + $xoff - 0.13 : $x0 + $xoff + $nf * $pitch + 0.13}]
+                rect metal1 $outer [expr {$gtop - 0.3}] $xa [expr {$gtop + 0.45}]
+            } else {
+                set xg [expr {$x0 + $xoff + (($k + $end) / 2 + 0.5) * $pitch}]
+                set y [dict get $upper $net]
+                vias $xg [expr {$gtop + 0.3}] via1
+                rect metal2 [expr {$xg - 0.15}] [expr {$gtop + 0.15}] [expr {$xg + 0.15}] [expr {$y + 0.15}]
+                vias $xg $y via2
+                strap $net $y $xg
+            }
+            set k [expr {$end + 1}]
+        }
+    }
+
+    # Tap rail and well
+    if {$type eq "p"} {rect nwell 0.2 [expr {$y0 - 0.4}] 39.8 $ceiling}
+    rail $rail $y0 $type
+    return [expr {$ceiling + 0.45}]
+}
+
+# A tap rail reaches the trunks of its net through a via stack
+proc rail {net y0 type} {
+    global columns railpoints
+    set y [expr {$y0 + 0.3}]
+    rect [expr {$type eq "p" ? "nsd" : "psd"}] 0.5 $y0 39.5 [expr {$y0 + 0.6}]
+    rect [expr {$type eq "p" ? "nsc" : "psc"}] 0.62 [expr {$y0 + 0.12}] 39.38 [expr {$y0 + 0.48}]
+    rect metal1 0.5 $y0 39.5 [expr {$y0 + 0.6}]
+    foreach x [dict get $columns $net] {
+        vias $x $y {via1 via2 via3} 0.25
+    }
+    dict lappend railpoints $net $y
+}
+set railpoints [dict create]
+
+# ---------------------------------------------------------------------------
+# Averaging resistors, interleaved R1 R2 R2 R1 with a dummy at each end
+# ---------------------------------------------------------------------------
+proc resistors {y0} {
+    global segments segment_w segment_l
+    set count [expr {2 * $segments + 2}]
+    set pitch [expr {$segment_w + 0.48}]
+
+    # Rails below and above
+    rail vss $y0 n
+    set yb [expr {$y0 + 1.3}]
+    set params [list w $segment_w l $segment_l nx $count bar 0 vias 0 guard 0]
+    place cmfb_R rhigh 0 0 $params
+    select cell cmfb_R
+    rotate 90
+    move to [grid [expr {20 - ($segment_l + 0.86) / 2}]]um [grid $yb]um
+    lassign [box values] xl - xr ytop
+    set ytop [expr {$yb + 0.4 + $count * $pitch - 0.48}]
+    set yt [expr {$ytop + 0.7}]
+    rail vss $yt n
+
+    set ys {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend ys [expr {$yb + 0.45 + $i * $pitch}]
+    }
+    set left [expr {$xl + 0.23}]
+    set right [expr {$xr - 0.23}]
+
+    # Dummies to the rails
+    foreach x [list [expr {$xl - 0.07}] [expr {$xr - 0.23}]] {
+        rect metal1 $x [expr {$y0 + 0.3}] [expr {$x + 0.3}] [lindex $ys 0]
+        rect metal1 $x [lindex $ys end] [expr {$x + 0.3}] [expr {$yt + 0.3}]
+    }
+
+    # Joins: adjacent rows close to the heads, rows three apart around them
+    for {set g 0} {$g < $segments / 2} {incr g} {
+        set r [expr {4 * $g + 1}]
+        inner $right [expr {$right + 0.58}] [lindex $ys $r+1] [lindex $ys $r+2]
+        outer $right [expr {$right + 1.23}] [lindex $ys $r] [lindex $ys $r+3]
+        if {$g < $segments / 2 - 1} {
+            inner [expr {$left - 0.58}] $left [lindex $ys $r+3] [lindex $ys $r+4]
+            outer $left [expr {$left - 1.23}] [lindex $ys $r+2] [lindex $ys $r+5]
+        }
+    }
+
+    # Ends: R1 from outp at row 1, R2 from outn at row 2, both to cm at the top
+    foreach {net r} {outp 1 outn 2} {
+        set y [lindex $ys $r]
+        rect metal1 [expr {$xl - 0.7}] [expr {$y - 0.15}] $left [expr {$y + 0.15}]
+        vias [expr {$xl - 0.55}] $y {via1 via2}
+        rect metal2 [expr {$xl - 0.7}] [expr {$y - 0.25}] [expr {$xl - 0.4}] [expr {$y + 0.25}]
+        strap $net $y [expr {$xl - 0.55}]
+    }
+    set ya [lindex $ys end-2]
+    set yb [lindex $ys end-1]
+    inner [expr {$left - 0.58}] $left $ya $yb
+    set y [expr {($ya + $yb) / 2}]
+    vias [expr {$left - 0.29}] $y {via1 via2}
+    rect metal2 [expr {$left - 0.44}] [expr {$y - 0.25}] [expr {$left - 0.14}] [expr {$y + 0.25}]
+    strap cm $y [expr {$left - 0.29}]
+    return [expr {$yt + 1.05}]
+}
+
+proc inner {x1 x2 ya yb} {
+    rect metal1 $x1 [expr {$ya - 0.23}] $x2 [expr {$yb + 0.23}]
+}
+
+proc outer {head x ya yb} {
+    set xo [expr {$x + ($x > $head ? 0.3 : -0.3)}]
+    rect metal1 $head [expr {$ya - 0.15}] $xo [expr {$ya + 0.15}]
+    rect metal1 $head [expr {$yb - 0.15}] $xo [expr {$yb + 0.15}]
+    rect metal1 $x [expr {$ya - 0.15}] $xo [expr {$yb + 0.15}]
+}
+
+# ---------------------------------------------------------------------------
+# MIM capacitors; the top plate comes down beside the cap through TopVia1
+# ---------------------------------------------------------------------------
+proc column_in {net xa xb margin} {
+    global columns
+    foreach x [dict get $columns $net] {
+        if {$x > $xa + $margin && $x < $xb - $margin} {return $x}
+    }
+    error "no trunk of $net under $xa to $xb"
+}
+
+proc capacitor {name size top bottom x0 y0} {
+    global cappoints
+    set side [expr {$size + 1.2}]
+    place $name cap_cmim $x0 $y0 [list w $size l $size wmax 40 lmax 40]
+    set xb [column_in $bottom $x0 [expr {$x0 + $side}] 0.5]
+    vias $xb [expr {$y0 + $side / 2}] via4
+    dict lappend cappoints $bottom [expr {$y0 + $side / 2}]
+
+    set xt [column_in $top $x0 [expr {$x0 + $side}] 1.7]
+    set yi [expr {$y0 + $side + 0.91}]
+    rect metal6 [expr {$xt - 0.85}] [expr {$y0 + $side - 2.0}] [expr {$xt + 0.85}] [expr {$yi + 0.85}]
+    vias $xt $yi via5 0.31
+    vias $xt $yi via4
+    dict lappend cappoints $top $yi
+}
+set cappoints [dict create]
+
+# ---------------------------------------------------------------------------
+# Floor plan, bottom to top
+# ---------------------------------------------------------------------------
+set y [resistors 0]
+foreach {name type rail parts} $rows {
+    dict set base $name $y
+    set y [row $name $type $rail $y $parts]
+    if {$type eq "n"} {set y [expr {$y + 0.5}]} else {set y [expr {$y + 1.2}]}
+}
+dict set base plates [expr {$y + 2.0}]
+foreach {name size top bottom x0 over y0} $capacitors {
+    capacitor $name $size $top $bottom $x0 [expr {[dict get $base $over] + $y0}]
+}
+
+# ---------------------------------------------------------------------------
+# Straps on Metal3 and trunks on Metal4
+# ---------------------------------------------------------------------------
+foreach net [dict keys $columns] {
+    set xs [dict get $columns $net]
+    set points {}
+    set levels [dict create]
+    if {[dict exists $straps $net]} {
+        foreach point [dict get $straps $net] {
+            lassign $point y x
+            dict lappend levels $y $x
+        }
+    }
+    dict for {y along} $levels {
+        set all [concat $along $xs]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$all] - 0.15}] [expr {$y - 0.15}] \
+                    [expr {[tcl::mathfunc::max {*}$all] + 0.15}] [expr {$y + 0.15}]
+        foreach x $xs {vias $x $y via3}
+        lappend points $y
+    }
+    foreach source {railpoints cappoints} {
+        if {[dict exists [set $source] $net]} {lappend points {*}[dict get [set $source] $net]}
+    }
+    if {[llength $points] == 0} {
+        puts stderr "warning: net $net is not drawn"
+        continue
+    }
+    set half [expr {[dict exists $wide $net] ? [dict get $wide $net] / 2 : 0.15}]
+    set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
+    foreach x $xs {
+        rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$points] + 0.25}]
+    }
+    dict set trunks $net $low
+}
+foreach net [dict keys $straps] {
+    if {![dict exists $columns $net]} {error "net $net has no trunk"}
+}
+
+# Port labels on the trunks
+foreach net $ports {
+    set x [lindex [dict get $columns $net] 0]
+    set y [dict get $trunks $net]
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$y + 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.3}]]um
+    label $net c metal4
+    port make
+}
+
+file mkdir build/layout
+gds write build/layout/ota_core_magic.gds
+quit -noprompt
