@@ -44,20 +44,41 @@ set devices {
     cmfb_M11   p  4     0.5   yd     yd       vdd
     cmfb_M12   p  3     0.5   cmfbn  xd       vdd
     cmfb_M13   n  2     0.5   cmfbn  cmfbn    vss
+    bias_M1    n  1.5   0.3   vbn    vbn      vss
+    bias_M2    n  1.5   0.3   vbp    vbn      src
+    bias_M3    p  0.5   2     vbp    vbp      vdd
+    bias_M4    p  0.5   2     vbn    vbp      vdd
+    bias_M5    n  0.3   1     vbp    kick     vss
+    bias_M6    p  0.15  20    kick   vss      vdd
+    bias_M7    n  4     0.5   kick   vbn      vss
+    bias_M8    p  0.5   8     vb6    vbp      vdd
+    bias_M9    n  0.6   1     vb6    vb6      tap6
+    bias_M10   n  1.5   0.3   vb7    vbn      vss
+    bias_M11   p  2     0.3   vb7    vb7      tap7
 }
 
-# Capacitors: side, top plate, bottom plate, left edge, bottom edge over a row
+# Resistors of the bias: type, width, segment length, segments, ends
+set chains {
+    bias_R1    rppd   1     30     2   src    vss
+    bias_R2    rhigh  0.5   21.65  2   vcm    tap6
+    bias_R3    rhigh  0.5   17.3   1   tap6   vss
+    bias_R4    rhigh  0.5   16.8   1   vdd    tap7
+    bias_R5    rhigh  0.5   20.6   2   tap7   vcm
+}
+
+# Capacitors: side, top plate, bottom plate, left edge, and the row of
+# devices that they lie over or their own row above the devices
 set capacitors {
-    cmfb_C2    5.8   cm    outn  5.5   inputs_p  2.0
-    cmfb_C1    5.8   cm    outp  27.5  inputs_p  2.0
-    ota_Cf6a   17.3  g6a   d3b   1.0   plates    0
-    ota_Cf6b   17.3  g6b   d3a   20.5  plates    0
-    ota_Cf6c   17.3  g6a   d2b   1.0   plates    21.5
-    ota_Cf6d   17.3  g6b   d2a   20.5  plates    21.5
-    ota_Cf7a   15.5  g7a   d3b   2.8   plates    43
-    ota_Cf7b   15.5  g7b   d3a   20.5  plates    43
-    ota_Cda    38    outn  xda   0.4   plates    62.7
-    ota_Cdb    38    outp  xdb   0.4   plates    104.9
+    cmfb_C2    5.8   cm    outn  5.5   inputs_p
+    cmfb_C1    5.8   cm    outp  27.5  inputs_p
+    ota_Cf6a   17.3  g6a   d3b   1.0   1
+    ota_Cf6b   17.3  g6b   d3a   20.5  1
+    ota_Cf6c   17.3  g6a   d2b   1.0   2
+    ota_Cf6d   17.3  g6b   d2a   20.5  2
+    ota_Cf7a   15.5  g7a   d3b   2.8   3
+    ota_Cf7b   15.5  g7b   d3a   20.5  3
+    ota_Cda    38    outn  xda   0.4   4
+    ota_Cdb    38    outp  xdb   0.4   5
 }
 
 # Averaging resistors: segments of each, finger width and length
@@ -79,9 +100,13 @@ set rows [list \
     shifters_n n vss [list {2.0 {d cmfb_M2*4 cmfb_M7*2 d}} {14.2 {d cmfb_M3 cmfb_M4 d}} \
                            {20.9 {d cmfb_M8 cmfb_M9*2 cmfb_M8 d}} {30.3 {ota_M18a ota_M18b}} \
                            {32.5 {ota_M9n}}] \
+    bias_n     n vss [list {1.0 {d bias_M2*16 d}} {14.3 {d bias_M1*4 bias_M10 d}} {20.2 {bias_M5}} \
+                           {22.7 {bias_M7}} {24.7 {bias_M9}}] \
     refresh_n  n vss [list {2.3 {ota_M10a ota_M10b}} {20.64 {ota_M12a ota_M12b}}] \
     mirror_p   p vdd [list [list 1.5 {d ota_M4*3 cmfb_M6*2 cmfb_M5*4 cmfb_M6*2 d}] \
                            [list 11.9 [concat d $m8 d]]] \
+    bias_p     p vdd [list {1.5 {d bias_M3*2 bias_M4*4 bias_M3*2 d}} {27.0 {bias_M11}}] \
+    start_p    p vdd [list {1.5 {bias_M6}} {24.0 {bias_M8}}] \
     cascode_p  p vdd [list {4.0 {d ota_M7a*3 d}} {9.0 {ota_M9p}} {12.0 {d cmfb_M10 cmfb_M11 d}} \
                            {17.2 {d cmfb_M12 d}} {31.68 {d ota_M7b*3 d}}] \
     refresh_p  p vdd [list {1.8 {ota_M11a ota_M11b}} {20.52 {ota_M13a ota_M13b}}] \
@@ -89,27 +114,34 @@ set rows [list \
 ]
 
 # ---------------------------------------------------------------------------
-# Vertical trunks on Metal4, one column for each net
+# Vertical trunks on Metal4, mirrored about the centre line
 # ---------------------------------------------------------------------------
+# The cascode gates are driven only through their coupling capacitors, so a
+# few fF from an output or its reset plate would outweigh Cf7. Grounded
+# trunks run on both sides of each of them.
 set columns {
-    vss    0.8    vdd    39.2
+    vss    {0.8 15.2 16.4 17.6 22.4 23.6 24.8}
+    vdd    39.2
     outn   {19.4 9.2}   outp   {20.6 30.8}
     d2b    18.8   d2a    21.2
     d3b    18.2   d3a    21.8
-    g6a    17.6   g6b    22.4
-    g7a    17.0   g7b    23.0
-    xda    16.4   xdb    23.6
-    inp    15.8   inn    24.2
-    vb6    15.2   vb7    24.8
-    tn     14.6   tp     25.4
-    cmfbn  14.0   cmfbp  26.0
-    ota_rst 13.4  rst_b  26.6
-    su     12.8   sd     27.2
-    xu     12.2   xd     27.8
-    yd     11.6   vcm    28.4
-    vbn    11.0   cm     {7.4 32.6}
+    g6a    17.0   g6b    23.0
+    g7a    15.8   g7b    24.2
+    xda    14.6   xdb    25.4
+    inp    14.0   inn    26.0
+    vb6    13.4   vb7    26.6
+    tn     12.8   tp     27.2
+    cmfbn  12.2   cmfbp  27.8
+    ota_rst 11.6  rst_b  28.4
+    su     11.0   sd     29.0
+    xu     10.4   xd     29.6
+    yd     9.8    vcm    30.2
+    vbn    8.6    vbp    31.4
+    src    8.0    kick   32.0
+    cm     {7.4 32.6}
+    tap6   6.8    tap7   33.2
 }
-set wide {vss 1.0 vdd 1.0}
+set wide {0.8 1.0 39.2 1.0}
 set ports {inp inn outp outn vcm ota_rst vdd vss}
 
 # ---------------------------------------------------------------------------
@@ -156,6 +188,7 @@ foreach {name type w l drain gate source} $devices {
 }
 set straps [dict create]
 set base [dict create]
+set height [dict create]
 set trunks [dict create]
 
 cellname rename (UNNAMED) ota_core
@@ -325,90 +358,125 @@ proc row {name type rail y0 parts} {
 
 # A tap rail reaches the trunks of its net through a via stack
 proc rail {net y0 type} {
-    global columns railpoints
+    global columns railpoints wide
     set y [expr {$y0 + 0.3}]
     rect [expr {$type eq "p" ? "nsd" : "psd"}] 0.5 $y0 39.5 [expr {$y0 + 0.6}]
     rect [expr {$type eq "p" ? "nsc" : "psc"}] 0.62 [expr {$y0 + 0.12}] 39.38 [expr {$y0 + 0.48}]
     rect metal1 0.5 $y0 39.5 [expr {$y0 + 0.6}]
     foreach x [dict get $columns $net] {
-        vias $x $y {via1 via2 via3} 0.25
+        set half [expr {[dict exists $wide $x] ? 0.25 : 0.15}]
+        foreach layer {via1 via2} {
+            rect $layer [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
+        }
+        vias $x $y via3 $half
     }
     dict lappend railpoints $net $y
 }
 set railpoints [dict create]
 
 # ---------------------------------------------------------------------------
-# Averaging resistors, interleaved R1 R2 R2 R1 with a dummy at each end
+# Poly resistors, segments on their side
 # ---------------------------------------------------------------------------
-proc resistors {y0} {
-    global segments segment_w segment_l
-    set count [expr {2 * $segments + 2}]
-    set pitch [expr {$segment_w + 0.48}]
-
-    # Rails below and above
-    rail vss $y0 n
-    set yb [expr {$y0 + 1.3}]
-    set params [list w $segment_w l $segment_l nx $count bar 0 vias 0 guard 0]
-    place cmfb_R rhigh 0 0 $params
-    select cell cmfb_R
+# Returns the centre height of each segment and the inner edges of the heads
+proc segments_at {name type w l count x y} {
+    place $name $type 0 0 [list w $w l $l nx $count bar 0 vias 0 guard 0]
+    select cell $name
     rotate 90
-    move to [grid [expr {20 - ($segment_l + 0.86) / 2}]]um [grid $yb]um
-    lassign [box values] xl - xr ytop
-    set ytop [expr {$yb + 0.4 + $count * $pitch - 0.48}]
-    set yt [expr {$ytop + 0.7}]
-    rail vss $yt n
-
+    select cell $name
+    move to [grid $x]um [grid $y]um
+    select cell $name
+    lassign [box values] xl yl xr
     set ys {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend ys [expr {$yb + 0.45 + $i * $pitch}]
+        lappend ys [expr {$yl + $w / 2.0 + $i * ($w + 0.48)}]
     }
-    set left [expr {$xl + 0.23}]
-    set right [expr {$xr - 0.23}]
-
-    # Dummies to the rails
-    foreach x [list [expr {$xl - 0.07}] [expr {$xr - 0.23}]] {
-        rect metal1 $x [expr {$y0 + 0.3}] [expr {$x + 0.3}] [lindex $ys 0]
-        rect metal1 $x [lindex $ys end] [expr {$x + 0.3}] [expr {$yt + 0.3}]
-    }
-
-    # Joins: adjacent rows close to the heads, rows three apart around them
-    for {set g 0} {$g < $segments / 2} {incr g} {
-        set r [expr {4 * $g + 1}]
-        inner $right [expr {$right + 0.58}] [lindex $ys $r+1] [lindex $ys $r+2]
-        outer $right [expr {$right + 1.23}] [lindex $ys $r] [lindex $ys $r+3]
-        if {$g < $segments / 2 - 1} {
-            inner [expr {$left - 0.58}] $left [lindex $ys $r+3] [lindex $ys $r+4]
-            outer $left [expr {$left - 1.23}] [lindex $ys $r+2] [lindex $ys $r+5]
-        }
-    }
-
-    # Ends: R1 from outp at row 1, R2 from outn at row 2, both to cm at the top
-    foreach {net r} {outp 1 outn 2} {
-        set y [lindex $ys $r]
-        rect metal1 [expr {$xl - 0.7}] [expr {$y - 0.15}] $left [expr {$y + 0.15}]
-        vias [expr {$xl - 0.55}] $y {via1 via2}
-        rect metal2 [expr {$xl - 0.7}] [expr {$y - 0.25}] [expr {$xl - 0.4}] [expr {$y + 0.25}]
-        strap $net $y [expr {$xl - 0.55}]
-    }
-    set ya [lindex $ys end-2]
-    set yb [lindex $ys end-1]
-    inner [expr {$left - 0.58}] $left $ya $yb
-    set y [expr {($ya + $yb) / 2}]
-    vias [expr {$left - 0.29}] $y {via1 via2}
-    rect metal2 [expr {$left - 0.44}] [expr {$y - 0.25}] [expr {$left - 0.14}] [expr {$y + 0.25}]
-    strap cm $y [expr {$left - 0.29}]
-    return [expr {$yt + 1.05}]
+    return [list $ys [expr {$xl + 0.23}] [expr {$xr - 0.23}]]
 }
 
-proc inner {x1 x2 ya yb} {
-    rect metal1 $x1 [expr {$ya - 0.23}] $x2 [expr {$yb + 0.23}]
+# Two heads joined beside the segments
+proc inner {x1 x2 ya yb half} {
+    rect metal1 $x1 [expr {$ya - $half}] $x2 [expr {$yb + $half}]
 }
 
+# Two heads joined around the pair between them
 proc outer {head x ya yb} {
     set xo [expr {$x + ($x > $head ? 0.3 : -0.3)}]
     rect metal1 $head [expr {$ya - 0.15}] $xo [expr {$ya + 0.15}]
     rect metal1 $head [expr {$yb - 0.15}] $xo [expr {$yb + 0.15}]
     rect metal1 $x [expr {$ya - 0.15}] $xo [expr {$yb + 0.15}]
+}
+
+# A head brought up to Metal3 for its net, raised when its segment's other
+# head has a strap at the same height
+proc terminal {net head y side {rise 0}} {
+    set x [expr {$head + $side * 0.78}]
+    rect metal1 $head [expr {$y - 0.15}] [expr {$x + $side * 0.15}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + $rise}]
+    set y [expr {$y + $rise}]
+    vias $x $y {via1 via2}
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    strap $net $y $x
+}
+
+# A resistor of series segments joined at alternate ends
+proc chain {name type w l count a b y0} {
+    set x [expr {20 - ($l + 0.86) / 2}]
+    lassign [segments_at $name $type $w $l $count $x $y0] ys left right
+    set half [expr {$w / 2.0 - 0.02}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {$i % 2 == 0} {
+            inner $right [expr {$right + 0.58}] [lindex $ys $i] [lindex $ys $i+1] $half
+        } else {
+            inner [expr {$left - 0.58}] $left [lindex $ys $i] [lindex $ys $i+1] $half
+        }
+    }
+    terminal $a $left [lindex $ys 0] -1
+    if {$count == 1} {
+        terminal $b $right [lindex $ys end] 1 0.6
+    } elseif {$count % 2} {
+        terminal $b $right [lindex $ys end] 1
+    } else {
+        terminal $b $left [lindex $ys end] -1
+    }
+    return [expr {[lindex $ys end] + $w / 2.0 + 1.2}]
+}
+
+# Averaging resistors, interleaved R1 R2 R2 R1 with a dummy at each end.
+# R1 turns outside R2 on the right and R2 outside R1 on the left, so the
+# joins never cross.
+proc averaging {y0} {
+    global segments segment_w segment_l
+    set count [expr {2 * $segments + 2}]
+    rail vss $y0 n
+    set x [expr {20 - ($segment_l + 0.86) / 2}]
+    lassign [segments_at cmfb_R rhigh $segment_w $segment_l $count $x [expr {$y0 + 1.3}]] ys left right
+    set half [expr {$segment_w / 2.0 - 0.02}]
+    set yt [expr {[lindex $ys end] + $segment_w / 2.0 + 0.9}]
+    rail vss $yt n
+
+    # Dummies to the rails
+    foreach x [list [expr {$left - 0.3}] $right] {
+        rect metal1 $x [expr {$y0 + 0.3}] [expr {$x + 0.3}] [lindex $ys 0]
+        rect metal1 $x [lindex $ys end] [expr {$x + 0.3}] [expr {$yt + 0.3}]
+    }
+
+    # Joins
+    for {set g 0} {$g < $segments / 2} {incr g} {
+        set r [expr {4 * $g + 1}]
+        inner $right [expr {$right + 0.58}] [lindex $ys $r+1] [lindex $ys $r+2] $half
+        outer $right [expr {$right + 1.23}] [lindex $ys $r] [lindex $ys $r+3]
+        if {$g < $segments / 2 - 1} {
+            inner [expr {$left - 0.58}] $left [lindex $ys $r+3] [lindex $ys $r+4] $half
+            outer $left [expr {$left - 1.23}] [lindex $ys $r+2] [lindex $ys $r+5]
+        }
+    }
+
+    # Ends: R1 from outp at row 1, R2 from outn at row 2, both to cm at the top
+    terminal outp $left [lindex $ys 1] -1
+    terminal outn $left [lindex $ys 2] -1
+    inner [expr {$left - 0.58}] $left [lindex $ys end-2] [lindex $ys end-1] $half
+    terminal cm [expr {$left - 0.58}] [expr {([lindex $ys end-2] + [lindex $ys end-1]) / 2}] -1
+    return [expr {$yt + 1.05}]
 }
 
 # ---------------------------------------------------------------------------
@@ -442,16 +510,33 @@ set cappoints [dict create]
 # ---------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ---------------------------------------------------------------------------
-set y [resistors 0]
+set y [averaging 0]
+foreach {name type w l count a b} $chains {
+    set y [chain $name $type $w $l $count $a $b $y]
+}
 foreach {name type rail parts} $rows {
     dict set base $name $y
     set y [row $name $type $rail $y $parts]
     if {$type eq "n"} {set y [expr {$y + 0.5}]} else {set y [expr {$y + 1.2}]}
 }
-dict set base plates [expr {$y + 2.0}]
-foreach {name size top bottom x0 over y0} $capacitors {
-    capacitor $name $size $top $bottom $x0 [expr {[dict get $base $over] + $y0}]
+# A row of plates is as tall as its largest plate and the TopVia1 landings
+set y [expr {$y + 2.0}]
+foreach {name size top bottom x0 over} $capacitors {
+    if {[string is integer $over]} {
+        if {![dict exists $height $over]} {dict set height $over 0}
+        dict set height $over [expr {max([dict get $height $over], $size + 4.2)}]
+    }
 }
+foreach over [lsort -integer [dict keys $height]] {
+    dict set base $over $y
+    set y [expr {$y + [dict get $height $over]}]
+}
+foreach {name size top bottom x0 over} $capacitors {
+    capacitor $name $size $top $bottom $x0 [expr {[dict get $base $over] + ([string is integer $over] ? 0 : 2.0)}]
+}
+
+# Ground trunks run the whole height
+dict lappend railpoints vss [tcl::mathfunc::max {*}[concat {*}[dict values $cappoints]]]
 
 # ---------------------------------------------------------------------------
 # Straps on Metal3 and trunks on Metal4
@@ -480,9 +565,9 @@ foreach net [dict keys $columns] {
         puts stderr "warning: net $net is not drawn"
         continue
     }
-    set half [expr {[dict exists $wide $net] ? [dict get $wide $net] / 2 : 0.15}]
     set low [expr {[tcl::mathfunc::min {*}$points] - 0.25}]
     foreach x $xs {
+        set half [expr {[dict exists $wide $x] ? [dict get $wide $x] / 2.0 : 0.15}]
         rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$points] + 0.25}]
     }
     dict set trunks $net $low
