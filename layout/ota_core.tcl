@@ -241,8 +241,6 @@ proc strips {fingers} {
 # Strip nets other than the rail drop on Metal2 to tracks under the row and
 # gates rise to tracks over it, one Metal3 track for each net.
 proc row {name type rail y0 parts} {
-    global straps
-
     set low {}
     set high {}
     set tallest 0
