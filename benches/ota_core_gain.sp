@@ -29,23 +29,20 @@ cin_n     inn        drive_n  1
 vdrive_p  drive_p    vcm_src  dc 0 ac 0.5
 vdrive_n  drive_n    vcm_src  dc 0 ac -0.5
 
-lhold_6a  xdut.x1.g6a  xdut.x1.vb6  1e12
-lhold_6b  xdut.x1.g6b  xdut.x1.vb6  1e12
-lhold_7a  xdut.x1.g7a  xdut.x1.vb7  1e12
-lhold_7b  xdut.x1.g7b  xdut.x1.vb7  1e12
+lhold_6a  xdut.x1.g6a  xdut.vb6  1e12
+lhold_6b  xdut.x1.g6b  xdut.vb6  1e12
+lhold_7a  xdut.x1.g7a  xdut.vb7  1e12
+lhold_7b  xdut.x1.g7b  xdut.vb7  1e12
 .option rshunt=1e12
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcm)
 op
 let out_cm = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
-let out_diff = 1000 * (v(outp) - v(outn))
 echo "out_cm_mv = $&out_cm"
-echo "out_diff_mv = $&out_diff"
-print
 ac dec 20 100 100k
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-meas ac gain_db max gain from=1k to=30k
-echo "gain_db = $&gain_db"
+meas ac plateau max gain from=1k to=30k
+echo "gain_db = $&plateau"
 .endc
 .end

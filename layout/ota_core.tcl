@@ -51,8 +51,8 @@ set devices {
     bias_M5    n  0.3   1     vbp    kick     vss
     bias_M6    p  0.15  20    kick   vss      vdd
     bias_M7    n  4     0.5   kick   vbn      vss
-    bias_M8    p  0.5   8     vb6    vbp      vdd
-    bias_M9    n  0.6   1     vb6    vb6      tap6
+    bias_M8    p  0.5   2     vb6    vbp      vdd
+    bias_M9    n  2     1     vb6    vb6      tap6
     bias_M10   n  1.5   0.3   vb7    vbn      vss
     bias_M11   p  2     0.3   vb7    vb7      tap7
 }
@@ -61,7 +61,7 @@ set devices {
 set chains {
     bias_R1    rppd   1     30     2   src    vss
     bias_R2    rhigh  0.5   21.65  2   vcm    tap6
-    bias_R3    rhigh  0.5   17.3   1   tap6   vss
+    bias_R3    rhigh  0.5   14     1   tap6   vss
     bias_R4    rhigh  0.5   16.8   1   vdd    tap7
     bias_R5    rhigh  0.5   20.6   2   tap7   vcm
 }
