@@ -66,19 +66,20 @@ set chains {
     bias_R5    rhigh  0.5   20.6   2   tap7   vcm
 }
 
-# Capacitors: side, top plate, bottom plate, left edge, and the row of
-# devices that they lie over or their own row above the devices
+# Capacitors: side, top plate, bottom plate, left edge, and either a row of
+# devices that they lie over, with the height above its rail, or their own
+# row above the devices
 set capacitors {
-    cmfb_C2    5.8   cm    outn  5.5   inputs_p
-    cmfb_C1    5.8   cm    outp  27.5  inputs_p
-    ota_Cf6a   17.3  g6a   d3b   1.0   1
-    ota_Cf6b   17.3  g6b   d3a   20.5  1
-    ota_Cf6c   17.3  g6a   d2b   1.0   2
-    ota_Cf6d   17.3  g6b   d2a   20.5  2
-    ota_Cf7a   15.5  g7a   d3b   2.8   3
-    ota_Cf7b   15.5  g7b   d3a   20.5  3
-    ota_Cda    38    outn  xda   0.4   4
-    ota_Cdb    38    outp  xdb   0.4   5
+    cmfb_C2    5.8   cm    outn  16.5  inputs_p  0.5
+    cmfb_C1    5.8   cm    outp  16.5  inputs_p  10.2
+    ota_Cf7a   15.5  g7a   d3b   2.8   1         0
+    ota_Cf7b   15.5  g7b   d3a   20.5  1         0
+    ota_Cf6a   17.3  g6a   d3b   1.0   2         0
+    ota_Cf6b   17.3  g6b   d3a   20.5  2         0
+    ota_Cf6c   17.3  g6a   d2b   1.0   3         0
+    ota_Cf6d   17.3  g6b   d2a   20.5  3         0
+    ota_Cda    38    outn  xda   0.4   4         0
+    ota_Cdb    38    outp  xdb   0.4   5         0
 }
 
 # Averaging resistors: segments of each, finger width and length
@@ -95,14 +96,14 @@ set m8 {ota_M8a ota_M8b*2 ota_M8a*2 ota_M8b*2 ota_M8a*2 ota_M8b*2 ota_M8a*2 ota_
 set rows [list \
     mirror_a   n vss [list {1.37 {d ota_M1*40 d}}] \
     mirror_b   n vss [list [list 1.81 [concat d cmfb_M13*2 $m5 cmfb_M13*2 ota_M1*15 d]]] \
-    inputs_n   n vss [list {4.1 {d ota_M6a*6 d}} {16.45 {d ota_M2a*2 ota_M2b*4 ota_M2a*2 d}} \
-                           {24.56 {d ota_M6b*6 d}}] \
     shifters_n n vss [list {2.0 {d cmfb_M2*4 cmfb_M7*2 d}} {14.2 {d cmfb_M3 cmfb_M4 d}} \
-                           {20.9 {d cmfb_M8 cmfb_M9*2 cmfb_M8 d}} {30.3 {ota_M18a ota_M18b}} \
-                           {32.5 {ota_M9n}}] \
+                           {20.9 {d cmfb_M8 cmfb_M9*2 cmfb_M8 d}} {30.3 {ota_M9n}}] \
     bias_n     n vss [list {1.0 {d bias_M2*16 d}} {14.3 {d bias_M1*4 bias_M10 d}} {20.2 {bias_M5}} \
                            {22.7 {bias_M7}} {24.7 {bias_M9}}] \
     refresh_n  n vss [list {2.3 {ota_M10a ota_M10b}} {20.64 {ota_M12a ota_M12b}}] \
+    inputs_n   n vss [list {4.1 {d ota_M6a*6 d}} {16.45 {d ota_M2a*2 ota_M2b*4 ota_M2a*2 d}} \
+                           {24.56 {d ota_M6b*6 d}}] \
+    inputs_p   p tp  [list {15.14 {d ota_M3b*2 ota_M3a*4 ota_M3b*2 d}}] \
     mirror_p   p vdd [list [list 1.5 {d ota_M4*3 cmfb_M6*2 cmfb_M5*4 cmfb_M6*2 d}] \
                            [list 11.9 [concat d $m8 d]]] \
     bias_p     p vdd [list {1.5 {d bias_M3*2 bias_M4*4 bias_M3*2 d}} {27.0 {bias_M11}}] \
@@ -110,7 +111,7 @@ set rows [list \
     cascode_p  p vdd [list {4.0 {d ota_M7a*3 d}} {9.0 {ota_M9p}} {12.0 {d cmfb_M10 cmfb_M11 d}} \
                            {17.2 {d cmfb_M12 d}} {31.68 {d ota_M7b*3 d}}] \
     refresh_p  p vdd [list {1.8 {ota_M11a ota_M11b}} {20.52 {ota_M13a ota_M13b}}] \
-    inputs_p   p tp  [list {15.14 {d ota_M3b*2 ota_M3a*4 ota_M3b*2 d}}] \
+    reset_n    n vss [list {19.34 {ota_M18a ota_M18b}}] \
 ]
 
 # ---------------------------------------------------------------------------
@@ -118,28 +119,30 @@ set rows [list \
 # ---------------------------------------------------------------------------
 # The cascode gates are driven only through their coupling capacitors, so a
 # few fF from an output or its reset plate would outweigh Cf7. Grounded
-# trunks run on both sides of each of them.
+# trunks run on both sides of them. The outputs, the reset plates and the
+# folding nodes run at a wider pitch to keep their load down, and the
+# reset plates keep away from the inputs, where coupling would add to CF.
 set columns {
-    vss    {0.8 15.2 16.4 17.6 22.4 23.6 24.8}
+    vss    {0.8 13.6 15.2 24.8 26.4}
     vdd    39.2
-    outn   {19.4 9.2}   outp   {20.6 30.8}
-    d2b    18.8   d2a    21.2
-    d3b    18.2   d3a    21.8
-    g6a    17.0   g6b    23.0
-    g7a    15.8   g7b    24.2
-    xda    14.6   xdb    25.4
-    inp    14.0   inn    26.0
-    vb6    13.4   vb7    26.6
-    tn     12.8   tp     27.2
-    cmfbn  12.2   cmfbp  27.8
-    ota_rst 11.6  rst_b  28.4
-    su     11.0   sd     29.0
-    xu     10.4   xd     29.6
-    yd     9.8    vcm    30.2
-    vbn    8.6    vbp    31.4
-    src    8.0    kick   32.0
-    cm     {7.4 32.6}
-    tap6   6.8    tap7   33.2
+    cm     20.0
+    outn   19.0   outp   21.0
+    xda    18.0   xdb    22.0
+    d2b    17.0   d2a    23.0
+    d3b    16.0   d3a    24.0
+    g6a    14.4   g6b    25.6
+    g7a    12.8   g7b    27.2
+    inp    11.8   inn    28.2
+    vb6    11.0   vb7    29.0
+    tn     10.4   tp     29.6
+    cmfbn  9.8    cmfbp  30.2
+    ota_rst 9.2   rst_b  30.8
+    su     8.6    sd     31.4
+    xu     8.0    xd     32.0
+    yd     7.4    vcm    32.6
+    vbn    6.8    vbp    33.2
+    src    6.2    kick   33.8
+    tap6   5.6    tap7   34.4
 }
 set wide {0.8 1.0 39.2 1.0}
 set ports {inp inn outp outn vcm ota_rst vdd vss}
@@ -441,7 +444,7 @@ proc chain {name type w l count a b y0} {
 
 # Averaging resistors, interleaved R1 R2 R2 R1 with a dummy at each end.
 # R1 turns outside R2 on the right and R2 outside R1 on the left, so the
-# joins never cross.
+# joins never cross. The outputs leave at the top, nearest the amplifier.
 proc averaging {y0} {
     global segments segment_w segment_l
     set count [expr {2 * $segments + 2}]
@@ -469,11 +472,11 @@ proc averaging {y0} {
         }
     }
 
-    # Ends: R1 from outp at row 1, R2 from outn at row 2, both to cm at the top
-    terminal outp $left [lindex $ys 1] -1
-    terminal outn $left [lindex $ys 2] -1
-    inner [expr {$left - 0.58}] $left [lindex $ys end-2] [lindex $ys end-1] $half
-    terminal cm [expr {$left - 0.58}] [expr {([lindex $ys end-2] + [lindex $ys end-1]) / 2}] -1
+    # Ends: R1 and R2 from cm at rows 1 and 2, to outp and outn at the top
+    inner [expr {$left - 0.58}] $left [lindex $ys 1] [lindex $ys 2] $half
+    terminal cm [expr {$left - 0.58}] [expr {([lindex $ys 1] + [lindex $ys 2]) / 2}] -1
+    terminal outn $left [lindex $ys end-2] -1
+    terminal outp $left [lindex $ys end-1] -1
     return [expr {$yt + 1.05}]
 }
 
@@ -519,7 +522,7 @@ foreach {name type rail parts} $rows {
 }
 # A row of plates is as tall as its largest plate and the TopVia1 landings
 set y [expr {$y + 2.0}]
-foreach {name size top bottom x0 over} $capacitors {
+foreach {name size top bottom x0 over dy} $capacitors {
     if {[string is integer $over]} {
         if {![dict exists $height $over]} {dict set height $over 0}
         dict set height $over [expr {max([dict get $height $over], $size + 4.2)}]
@@ -529,12 +532,12 @@ foreach over [lsort -integer [dict keys $height]] {
     dict set base $over $y
     set y [expr {$y + [dict get $height $over]}]
 }
-foreach {name size top bottom x0 over} $capacitors {
-    capacitor $name $size $top $bottom $x0 [expr {[dict get $base $over] + ([string is integer $over] ? 0 : 2.0)}]
+foreach {name size top bottom x0 over dy} $capacitors {
+    capacitor $name $size $top $bottom $x0 [expr {[dict get $base $over] + $dy}]
 }
 
-# Ground trunks run the whole height
-dict lappend railpoints vss [tcl::mathfunc::max {*}[concat {*}[dict values $cappoints]]]
+# Ground trunks run up to the landings of the cascode gates
+dict lappend railpoints vss [tcl::mathfunc::max {*}[dict get $cappoints g6a] {*}[dict get $cappoints g7a]]
 
 # ---------------------------------------------------------------------------
 # Straps on Metal3 and trunks on Metal4
@@ -551,8 +554,8 @@ foreach net [dict keys $columns] {
     }
     dict for {y along} $levels {
         set all [concat $along $xs]
-        rect metal3 [expr {[tcl::mathfunc::min {*}$all] - 0.15}] [expr {$y - 0.15}] \
-                    [expr {[tcl::mathfunc::max {*}$all] + 0.15}] [expr {$y + 0.15}]
+        set xa [expr {min([tcl::mathfunc::min {*}$all] - 0.15, [tcl::mathfunc::max {*}$all] - 0.35)}]
+        rect metal3 $xa [expr {$y - 0.15}] [expr {max([tcl::mathfunc::max {*}$all] + 0.15, $xa + 0.5)}] [expr {$y + 0.15}]
         foreach x $xs {vias $x $y via3}
         lappend points $y
     }
