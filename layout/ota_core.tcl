@@ -107,8 +107,8 @@ set rows [list \
     mirror_p   p vdd [list [list 1.5 {d ota_M4*3 cmfb_M6*2 cmfb_M5*4 cmfb_M6*2 d}] \
                            [list 11.9 [concat d $m8 d]]] \
     bias_p     p vdd [list {1.5 {d bias_M3*2 bias_M4*4 bias_M3*2 d}} {27.0 {bias_M11}}] \
-    start_p    p vdd [list {1.5 {bias_M6}} {24.0 {bias_M8}}] \
-    cascode_p  p vdd [list {4.0 {d ota_M7a*3 d}} {9.0 {ota_M9p}} {12.0 {d cmfb_M10 cmfb_M11 d}} \
+    start_p    p vdd [list {1.5 {bias_M6}} {24.0 {bias_M8}} {30.0 {ota_M9p}}] \
+    cascode_p  p vdd [list {4.0 {d ota_M7a*3 d}} {12.0 {d cmfb_M10 cmfb_M11 d}} \
                            {17.2 {d cmfb_M12 d}} {31.68 {d ota_M7b*3 d}}] \
     refresh_p  p vdd [list {1.8 {ota_M11a ota_M11b}} {20.52 {ota_M13a ota_M13b}}] \
     reset_n    n vss [list {19.34 {ota_M18a ota_M18b}}] \
@@ -136,7 +136,7 @@ set columns {
     vb6    11.0   vb7    29.0
     tn     10.4   tp     29.6
     cmfbn  9.8    cmfbp  30.2
-    ota_rst 9.2   rst_b  30.8
+    ota_rst 1.9   rst_b  38.1
     su     8.6    sd     31.4
     xu     8.0    xd     32.0
     yd     7.4    vcm    32.6
@@ -145,6 +145,8 @@ set columns {
     tap6   5.6    tap7   34.4
 }
 set wide {0.8 1.0 39.2 1.0}
+set pairs  {outn outp d2a d2b d3a d3b g6a g6b g7a g7b xda xdb inp inn}
+set clocks {ota_rst rst_b}
 set ports {inp inn outp outn vcm ota_rst vdd vss}
 
 # ---------------------------------------------------------------------------
@@ -241,6 +243,36 @@ proc strips {fingers} {
 # ---------------------------------------------------------------------------
 # One row of devices over its tap rail
 # ---------------------------------------------------------------------------
+# Track order away from the devices: halves a, halves b in mirror order,
+# then the shared nets and the reset clocks, each group beyond a spare
+# track. Each half then has the same neighbours as its twin, and a clock
+# edge reaches neither.
+proc tracks {nets} {
+    global pairs clocks
+    set first {}
+    set second {}
+    set shared {}
+    foreach {a b} $pairs {
+        if {$a in $nets} {lappend first $a}
+        if {$b in $nets} {set second [linsert $second 0 $b]}
+    }
+    foreach net $nets {
+        if {$net ni $pairs && $net ni $clocks} {lappend shared $net}
+    }
+    set timed {}
+    foreach net $clocks {
+        if {$net in $nets} {lappend timed $net}
+    }
+    set order {}
+    foreach group [list [concat $first $second] $shared $timed] {
+        if {[llength $group]} {
+            if {[llength $order]} {lappend order ""}
+            lappend order {*}$group
+        }
+    }
+    return $order
+}
+
 # Strip nets other than the rail drop on Metal2 to tracks under the row and
 # gates rise to tracks over it, one Metal3 track for each net.
 proc row {name type rail y0 parts} {
@@ -273,6 +305,8 @@ proc row {name type rail y0 parts} {
         lappend plan [list $x0 $fingers $nets $w $l]
     }
 
+    set low [lreverse [tracks $low]]
+    set high [tracks $high]
     set yrail [expr {$y0 + 0.3}]
     set active [expr {$y0 + 1.2 + max([llength $low] - 1, 0) * 0.51 + 0.9}]
     set top [expr {$active + $tallest}]
@@ -554,6 +588,11 @@ foreach net [dict keys $columns] {
     }
     dict for {y along} $levels {
         set all [concat $along $xs]
+
+        # A clock crosses both halves alike
+        if {$net in $clocks} {
+            foreach x $xs {lappend all [expr {40 - $x}]}
+        }
         set xa [expr {min([tcl::mathfunc::min {*}$all] - 0.15, [tcl::mathfunc::max {*}$all] - 0.35)}]
         rect metal3 $xa [expr {$y - 0.15}] [expr {max([tcl::mathfunc::max {*}$all] + 0.15, $xa + 0.5)}] [expr {$y + 0.15}]
         foreach x $xs {vias $x $y via3}
