@@ -82,7 +82,7 @@ set capacitors {
     ota_Cdb    38    outp  xdb   0.4   5         0
 }
 
-# Averaging resistors: segments of each, finger width and length
+# Averaging resistors: segments of each, segment width and length
 set segments    50
 set segment_w   0.5
 set segment_l   34
@@ -100,7 +100,8 @@ set rows [list \
                            {20.9 {d cmfb_M8 cmfb_M9*2 cmfb_M8 d}} {30.3 {ota_M9n}}] \
     bias_n     n vss [list {1.0 {d bias_M2*16 d}} {14.3 {d bias_M1*4 bias_M10 d}} {20.2 {bias_M5}} \
                            {22.7 {bias_M7}} {24.7 {bias_M9}}] \
-    refresh_n  n vss [list {2.3 {ota_M10a ota_M10b}} {20.64 {ota_M12a ota_M12b}}] \
+    refresh_n  n vss [list {1.2 {flip ota_M10a}} {10.56 {ota_M12a}} {20.76 {flip ota_M12b}} \
+                           {30.12 {ota_M10b}}] \
     inputs_n   n vss [list {4.1 {d ota_M6a*6 d}} {16.45 {d ota_M2a*2 ota_M2b*4 ota_M2a*2 d}} \
                            {24.56 {d ota_M6b*6 d}}] \
     inputs_p   p tp  [list {15.14 {d ota_M3b*2 ota_M3a*4 ota_M3b*2 d}}] \
@@ -110,7 +111,8 @@ set rows [list \
     start_p    p vdd [list {1.5 {bias_M6}} {24.0 {bias_M8}} {30.0 {ota_M9p}}] \
     cascode_p  p vdd [list {4.0 {d ota_M7a*3 d}} {12.0 {d cmfb_M10 cmfb_M11 d}} \
                            {17.2 {d cmfb_M12 d}} {31.68 {d ota_M7b*3 d}}] \
-    refresh_p  p vdd [list {1.8 {ota_M11a ota_M11b}} {20.52 {ota_M13a ota_M13b}}] \
+    refresh_p  p vdd [list {1.4 {flip ota_M11a}} {10.7 {ota_M13a}} {20.0 {flip ota_M13b}} \
+                           {29.3 {ota_M11b}}] \
     reset_n    n vss [list {19.34 {ota_M18a ota_M18b}}] \
 ]
 
@@ -122,6 +124,8 @@ set rows [list \
 # trunks run on both sides of them. The outputs, the reset plates and the
 # folding nodes run at a wider pitch to keep their load down, and the
 # reset plates keep away from the inputs, where coupling would add to CF.
+# Each reset clock has a trunk at each edge, so that its edges reach both
+# halves alike.
 set columns {
     vss    {0.8 13.6 15.2 24.8 26.4}
     vdd    39.2
@@ -136,13 +140,14 @@ set columns {
     vb6    11.0   vb7    29.0
     tn     10.4   tp     29.6
     cmfbn  9.8    cmfbp  30.2
-    ota_rst 1.9   rst_b  38.1
-    su     8.6    sd     31.4
-    xu     8.0    xd     32.0
-    yd     7.4    vcm    32.6
-    vbn    6.8    vbp    33.2
-    src    6.2    kick   33.8
-    tap6   5.6    tap7   34.4
+    su     9.2    sd     30.8
+    xu     8.6    xd     31.4
+    yd     8.0    vcm    32.0
+    vbn    7.4    vbp    32.6
+    src    6.8    kick   33.2
+    tap6   6.2    tap7   33.8
+    ota_rst {1.9 38.1}
+    rst_b  {2.5 37.5}
 }
 set wide {0.8 1.0 39.2 1.0}
 set pairs  {outn outp d2a d2b d3a d3b g6a g6b g7a g7b xda xdb inp inn}
@@ -214,13 +219,16 @@ proc expand {order} {
 }
 
 # Each finger sits between its drain and its source, so the strips follow
-# from the first one. A dummy takes the net of the strip beside it.
-proc strips {fingers} {
+# from the first one, its source unless the order begins with flip. A dummy
+# takes the net of the strip beside it.
+proc strips {fingers flip} {
     set real [lsearch -all -not -exact $fingers d]
     set first [lindex $real 0]
     set last [lindex $real end]
     lassign [device [lindex $fingers $first]] - - - drain - source
-    foreach left [list $source $drain] {
+    set starts [list $source $drain]
+    if {$flip} {set starts [lreverse $starts]}
+    foreach left $starts {
         set nets [lrepeat [expr {$first + 1}] $left]
         for {set k $first} {$k <= $last} {incr k} {
             lassign [device [lindex $fingers $k]] - - - drain - source
@@ -282,8 +290,9 @@ proc row {name type rail y0 parts} {
     set plan {}
     foreach part $parts {
         lassign $part x0 order
-        set fingers [expand $order]
-        set nets [strips $fingers]
+        set flip [expr {[lindex $order 0] eq "flip"}]
+        set fingers [expand [lrange $order $flip end]]
+        set nets [strips $fingers $flip]
         set real [lindex $fingers [lsearch -not -exact $fingers d]]
         lassign [device $real] ptype w l
         if {$ptype ne $type} {error "$real is not of type $type"}
@@ -589,10 +598,7 @@ foreach net [dict keys $columns] {
     dict for {y along} $levels {
         set all [concat $along $xs]
 
-        # A clock crosses both halves alike
-        if {$net in $clocks} {
-            foreach x $xs {lappend all [expr {40 - $x}]}
-        }
+
         set xa [expr {min([tcl::mathfunc::min {*}$all] - 0.15, [tcl::mathfunc::max {*}$all] - 0.35)}]
         rect metal3 $xa [expr {$y - 0.15}] [expr {max([tcl::mathfunc::max {*}$all] + 0.15, $xa + 0.5)}] [expr {$y + 0.15}]
         foreach x $xs {vias $x $y via3}
