@@ -11,15 +11,15 @@ set devices {
     ota_M2b    n  6     0.3   d2b    inn      tn
     ota_M3a    p  10    0.5   d3a    inp      tp
     ota_M3b    p  10    0.5   d3b    inn      tp
-    ota_M4     p  3     0.3   tp     cmfbp    vdd
+    ota_M4     p  3     0.8   tp     cmfbp    vdd
     ota_M5a    n  2     0.5   d3a    cmfbn    vss
     ota_M5b    n  2     0.5   d3b    cmfbn    vss
     ota_M6a    n  2     1     outn   g6a      d3a
     ota_M6b    n  2     1     outp   g6b      d3b
     ota_M7a    p  3     0.3   outn   g7a      d2a
     ota_M7b    p  3     0.3   outp   g7b      d2b
-    ota_M8a    p  3     0.3   d2a    cmfbp    vdd
-    ota_M8b    p  3     0.3   d2b    cmfbp    vdd
+    ota_M8a    p  3     0.8   d2a    cmfbp    vdd
+    ota_M8b    p  3     0.8   d2b    cmfbp    vdd
     ota_M9n    n  0.5   0.13  rst_b  ota_rst  vss
     ota_M9p    p  1     0.13  rst_b  ota_rst  vdd
     ota_M10a   n  0.3   8     g6a    ota_rst  vb6
@@ -35,8 +35,8 @@ set devices {
     cmfb_M2    n  4     1     su     vbn      vss
     cmfb_M3    n  4     1     xu     cm       su
     cmfb_M4    n  4     1     cmfbp  vcm      su
-    cmfb_M5    p  3     0.3   xu     xu       vdd
-    cmfb_M6    p  3     0.3   cmfbp  cmfbp    vdd
+    cmfb_M5    p  3     0.8   xu     xu       vdd
+    cmfb_M6    p  3     0.8   cmfbp  cmfbp    vdd
     cmfb_M7    n  4     1     sd     vbn      vss
     cmfb_M8    n  6     1     xd     cm       sd
     cmfb_M9    n  6     1     yd     vcm      sd
@@ -53,6 +53,7 @@ set devices {
     bias_M7    n  4     0.5   kick   vbn      vss
     bias_M8    p  0.5   2     vb6    vbp      vdd
     bias_M9    n  2     1     vb6    vb6      tap6
+    bias_M12   n  1.5   0.3   tap6   vbn      vss
     bias_M10   n  1.5   0.3   vb7    vbn      vss
     bias_M11   p  2     0.3   vb7    vb7      tap7
 }
@@ -61,7 +62,7 @@ set devices {
 set chains {
     bias_R1    rppd   1     30     2   src    vss
     bias_R2    rhigh  0.5   21.65  2   vcm    tap6
-    bias_R3    rhigh  0.5   14     1   tap6   vss
+    bias_R3    rhigh  0.5   18     1   tap6   vss
     bias_R4    rhigh  0.5   16.8   1   vdd    tap7
     bias_R5    rhigh  0.5   20.6   2   tap7   vcm
 }
@@ -98,17 +99,17 @@ set rows [list \
     mirror_b   n vss [list [list 1.81 [concat d cmfb_M13*2 $m5 cmfb_M13*2 ota_M1*15 d]]] \
     shifters_n n vss [list {2.0 {d cmfb_M2*4 cmfb_M7*2 d}} {14.2 {d cmfb_M3 cmfb_M4 d}} \
                            {20.9 {d cmfb_M8 cmfb_M9*2 cmfb_M8 d}} {30.3 {ota_M9n}}] \
-    bias_n     n vss [list {1.0 {d bias_M2*16 d}} {14.3 {d bias_M1*4 bias_M10 d}} {20.2 {bias_M5}} \
-                           {22.7 {bias_M7}} {24.7 {bias_M9}}] \
+    bias_n     n vss [list {1.0 {d bias_M2*16 d}} {14.3 {d bias_M10 bias_M1*4 bias_M12*2 d}} \
+                           {21.4 {bias_M5}} {23.8 {bias_M7}} {25.7 {bias_M9*2}}] \
     refresh_n  n vss [list {1.2 {flip ota_M10a}} {10.56 {ota_M12a}} {20.76 {flip ota_M12b}} \
                            {30.12 {ota_M10b}}] \
     inputs_n   n vss [list {4.1 {d ota_M6a*6 d}} {16.45 {d ota_M2a*2 ota_M2b*4 ota_M2a*2 d}} \
                            {24.56 {d ota_M6b*6 d}}] \
     inputs_p   p tp  [list {15.14 {d ota_M3b*2 ota_M3a*4 ota_M3b*2 d}}] \
-    mirror_p   p vdd [list [list 1.5 {d ota_M4*3 cmfb_M6*2 cmfb_M5*4 cmfb_M6*2 d}] \
-                           [list 11.9 [concat d $m8 d]]] \
+    mirror_p   p vdd [list {11.87 {d ota_M4*3 cmfb_M6*2 cmfb_M5*4 cmfb_M6*2 d}}] \
+    folding_p  p vdd [list [list 0.66 [concat d $m8 d]]] \
     bias_p     p vdd [list {1.5 {d bias_M3*2 bias_M4*4 bias_M3*2 d}} {27.0 {bias_M11}}] \
-    start_p    p vdd [list {1.5 {bias_M6}} {24.0 {bias_M8}} {30.0 {ota_M9p}}] \
+    start_p    p vdd [list {1.5 {bias_M6}} {23.6 {bias_M8*2}} {30.0 {ota_M9p}}] \
     cascode_p  p vdd [list {4.0 {d ota_M7a*3 d}} {12.0 {d cmfb_M10 cmfb_M11 d}} \
                            {17.2 {d cmfb_M12 d}} {31.68 {d ota_M7b*3 d}}] \
     refresh_p  p vdd [list {1.4 {flip ota_M11a}} {10.7 {ota_M13a}} {20.0 {flip ota_M13b}} \
