@@ -116,7 +116,7 @@ def devices(top_lines, library):
     return found
 
 
-def capacitors_at(node, leaves, kinds=("cap_cmim", "cparasitic")):
+def capacitors_at(node, leaves, kinds=("cap_cmim", "cparasitic", "c")):
     """[(value parameters, other node)] of every capacitor with a terminal on node."""
     found = []
     for device in leaves:
@@ -124,6 +124,21 @@ def capacitors_at(node, leaves, kinds=("cap_cmim", "cparasitic")):
             other = device.nets[1] if device.nets[0] == node else device.nets[0]
             found.append((device, other))
     return found
+
+
+def resolve(node, leaves):
+    """node as the netlist names it: a node inside a flattened subcircuit of
+    an extracted netlist is written with an underscore (xamp.x1_g6a for
+    xamp.x1.g6a)."""
+    nets = {net for device in leaves for net in device.nets}
+    if node in nets:
+        return node
+    parent, _, leaf = node.rpartition(".")
+    grand, _, child = parent.rpartition(".")
+    flattened = f"{grand}.{child}_{leaf}" if grand else f"{child}_{leaf}"
+    if child and flattened in nets:
+        return flattened
+    raise ValueError(f"no node {node} in the netlist")
 
 
 def find(path, leaves):

@@ -41,6 +41,11 @@ HELD = ("xdut.xamp.x1.g6a", "xdut.xamp.x1.g6b", "xdut.xamp.x1.g7a", "xdut.xamp.x
         "xdut.xamp.x1.xda", "xdut.xamp.x1.xdb")
 ISLANDS = INPUTS + HELD
 
+# Gates of the switches round the islands. An extracted core couples them to
+# the islands through its wiring, and they must keep their levels of the
+# deck, never be pinned at those of reset, which close the switches.
+SWITCH_CONTROLS = ("xdut.xamp.x1.rst_b",)
+
 # Capacitors of cr_network, by the nets that each joins
 NETWORK = {
     "cs_p": ("xdut.xnetwork.top_p", "xdut.xnetwork.bot_p"),
@@ -304,6 +309,15 @@ def leaves():
     return hierarchy.devices(CHANNEL.strip().splitlines(), hierarchy.subcircuits(*texts))
 
 
+def spice_number(text):
+    """A plain SPICE value, as an extracted netlist writes it (4.4e-17, 12f)."""
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.lower())
+    if not found:
+        raise ValueError(f"cannot read the value {text!r}")
+    scale = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(found.group(1)) * scale[found.group(2)]
+
+
 class Capacitors:
     """Values of the netlist's capacitors, each geometry simulated once."""
 
@@ -312,6 +326,8 @@ class Capacitors:
         self.values = {}
 
     def value(self, device):
+        if device.model == "c":
+            return spice_number(device.values["value"])
         if device.model == "cap_cmim":
             keys = ("w", "l")
         elif device.model == "cparasitic":
@@ -387,6 +403,30 @@ def spectra(folder, name, leave_out=()):
     return frequency, density, totals, left
 
 
+def grouped(contributions, devices):
+    """Contributions with an extracted core's fingers joined into devices.
+
+    Magic names each finger X<n>, so fingers of one kind that share their
+    gate and their two channel nets are one device of the schematic. They
+    are independent sources and add in power; the name says the kind and
+    the gate, drain and source nets.
+    """
+    by_path = {device.path: device for device in devices}
+    joined = {}
+    for path, (weighted, unweighted) in contributions.items():
+        device = by_path.get(path)
+        if device is not None and re.fullmatch(r".*\.x\d+", path) and device.model.startswith("sg13_"):
+            parent = path.rsplit(".", 1)[0]
+            nets = [net.removeprefix(parent + ".") for net in device.nets]
+            kind = device.model.split("_")[-1]
+            first, second = sorted((nets[0], nets[2]))
+            path = f"{parent}.{kind}_{nets[1]}_{first}_{second}"
+        old_weighted, old_unweighted = joined.get(path, (0.0, None if unweighted is None else 0.0))
+        joined[path] = (math.hypot(old_weighted, weighted),
+                        None if unweighted is None else math.hypot(old_unweighted, unweighted))
+    return joined
+
+
 def listing(prefix, contributions):
     """name = number lines of the largest contributions, in uV."""
     ranked = sorted(contributions.items(), key=lambda item: item[1][0], reverse=True)
@@ -457,8 +497,9 @@ def island_charges(folder, devices, capacitors, reset_body):
     probes = [f"@n.{device.path}.n{device.model}[{name}]"
               for island in ISLANDS for device in gates[island] for name in GATE_CAPACITANCES]
     terminals = {net for island in ISLANDS for device in gates[island] for net in device.nets}
+    controls = set(PHASES) | {hierarchy.resolve(node, devices) for node in SWITCH_CONTROLS}
     others = sorted(({other for pairs in neighbours.values() for _, other in pairs} | terminals)
-                    - set(ISLANDS) - {"0", "vdd", "vddpix"})
+                    - set(ISLANDS) - {"0", "vdd", "vddpix"} - controls)
     nodes = list(ISLANDS) + others
     found = simulate(folder, "reset_op", op_deck("operating point at the end of reset", reset_body,
                                                  [f"v({node})" for node in nodes] + probes))
@@ -549,8 +590,12 @@ def main():
         kt = BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
         ratios = resistor_check(folder, kt)
 
-        # Capacitors of the netlist
+        # Capacitors of the netlist; an extracted core names its inner nodes
+        # flat
         devices = leaves()
+        global HELD, ISLANDS
+        HELD = tuple(hierarchy.resolve(node, devices) for node in HELD)
+        ISLANDS = INPUTS + HELD
         capacitors = Capacitors(folder)
         network = {name: capacitors.between(devices, *nets) for name, nets in NETWORK.items()}
         gain = (network["cs_p"] + network["cs_n"]) / (network["cf_p"] + network["cf_n"])
@@ -667,9 +712,9 @@ def main():
         f"noise_uv = {total:.4g}",
     ]
     lines += listing("pixel", pixel)
-    lines += listing("amplifier", amplifier)
-    lines += listing("reset", {device: (value / gain, None) for device, value in reset_totals.items()})
-    lines += listing("amplify", {device: (value / gain, None) for device, value in amplify_totals.items()})
+    lines += listing("amplifier", grouped(amplifier, devices))
+    lines += listing("reset", grouped({device: (value / gain, None) for device, value in reset_totals.items()}, devices))
+    lines += listing("amplify", grouped({device: (value / gain, None) for device, value in amplify_totals.items()}, devices))
     print("\n".join(lines))
     return 0
 
