@@ -32,7 +32,9 @@ $(BUILD)/xschemrc: $(KIT_XSCHEM)/xschemrc
 
 # xschem comments out the top .subckt; restore it so that the file can be
 # included. A symbol that xschem cannot find leaves an IS MISSING line.
-$(NETLISTS)/%.spice: xschem/%.sch xschem/*.sym $(BUILD)/xschemrc
+# A parent's netlist is remade when any cell changes, since xschem writes
+# its subcells' ports into it.
+$(NETLISTS)/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym $(BUILD)/xschemrc
 	mkdir -p $(NETLISTS)
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(BUILD)/xschemrc --tcl 'set undo_type memory' \

@@ -47,6 +47,11 @@ xrcol     col_src    col      0   rppd w=2u l=46u m=1 b=0
 * ---------------------------------------------------------------------------
 * Network, amplifier, sense and hold, cut at the amplifier outputs
 * ---------------------------------------------------------------------------
+* The cut lies inside ota_core, so its subcells are taken from their
+* schematics; the extracted core has no such cut.
+.include $ROOT/build/netlists/ota.spice
+.include $ROOT/build/netlists/cmfb.spice
+.include $ROOT/build/netlists/ota_bias.spice
 xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 +         samp_rst_top samp_rst amp vdd vddpix 0                 cr_network
 xamp      inp inn outp_core outn_core cmfbn cmfbp vb6 vb7 ota_rst vdd 0  ota

@@ -9,7 +9,7 @@
 * about 1 kHz the gates lose their coupled signal to gate leakage, which a
 * 1 us refresh never sees, so the gain is read on the plateau above that.
 * The margin is VDS less the model's vdss of M5 to M8, read by the
-* schematic's device names.
+* schematic's device names, so the core is built from its schematic.
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -21,9 +21,13 @@ rvcm      vcm_src    vcm      100
 vota_rst  ota_rst    0        0
 
 * ---------------------------------------------------------------------------
-* Core and its bias loop
+* Core from its schematic subcells, and its bias loop
 * ---------------------------------------------------------------------------
-xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core
+.include $ROOT/build/netlists/ota.spice
+.include $ROOT/build/netlists/cmfb.spice
+.include $ROOT/build/netlists/ota_bias.spice
+.include $ROOT/benches/lib/ota_core_schematic.spice
+xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core_schematic
 
 lbias_p   outn       shift_p  1e12
 vshift_p  shift_p    inp      dc -0.2

@@ -15,6 +15,9 @@ at the operating point and the .op capacitances of the cascodes, never from
 the .ac that it is checked against. Cff comes from lone copies of the
 coupling capacitors on each gate. The output admittance at 3 MHz is printed
 beside it, for comparison only.
+
+The core is built from the schematic netlists of its subcells, because the
+extracted ota_core that the other benches simulate has no device names.
 """
 
 import math
@@ -29,6 +32,9 @@ import numpy as np
 from readout import equations as eq
 from readout.measure import read_columns
 
+ROOT = Path(os.path.abspath(__file__)).parent.parent
+SCHEMATIC = [ROOT / "build" / "netlists" / f"{cell}.spice" for cell in ("ota", "cmfb", "ota_bias")]
+WRAPPER = ROOT / "benches" / "lib" / "ota_core_schematic.spice"
 LOAD_SIDE = "31.1u"        # 1.45 pF square of cap_cmim, the amplify-phase load of one side
 DEVICES = {"m2": ("xm2a", "xm2b", "nmos"), "m3": ("xm3a", "xm3b", "pmos"),
            "m5": ("xm5a", "xm5b", "nmos"), "m8": ("xm8a", "xm8b", "pmos"),
@@ -85,9 +91,11 @@ def deck_text(header, netlist, cff6, cff7):
              for instance_a, instance_b, kind in DEVICES.values()
              for instance in (instance_a, instance_b) for quantity in QUANTITIES]
     prints = "\n".join(f"print {name}" for name in saves + [LOAD_PROBE])
+    schematic = "\n".join(f'.include "{path}"' for path in SCHEMATIC + [WRAPPER])
     return f"""* equations bench: open-loop OTA core, outputs at vcm, amplify load
 .include "{header}"
 .include "{netlist}"
+{schematic}
 
 vvdd      vdd_src    0        {{vdd}}
 rvdd      vdd_src    vdd      1
@@ -95,7 +103,7 @@ vvcm      vcm_src    0        {{vcm}}
 rvcm      vcm_src    vcm      100
 vota_rst  ota_rst    0        0
 
-xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core
+xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core_schematic
 xload_p   outp 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
 xload_n   outn 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
 
@@ -191,7 +199,10 @@ def main():
     folder = env_path("SIGNOFF_DIR")
     header = env_path("SIGNOFF_HEADER")
     netlist = env_path("SIGNOFF_NETLIST")
-    text = netlist.read_text().lower()
+    for path in SCHEMATIC + [WRAPPER]:
+        if not path.exists():
+            raise BenchError(f"missing {path}; run make netlists")
+    text = SCHEMATIC[0].read_text().lower()
     cff6 = coupling_capacitors(text, "g6a")
     cff7 = coupling_capacitors(text, "g7a")
 
