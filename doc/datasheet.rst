@@ -134,19 +134,19 @@ below. Without a row_start it waits in an idle state with only ota_rst high.
      - 0 to 30, 44 to 49
      - OTA reset
    * - samp_sig_top
-     - 1 to 16
+     - 1 to 12
      - CS+ top plate to vcm
    * - samp_sig
-     - 1 to 17
+     - 1 to 13
      - CS+ bottom plate to col
    * - pix_rst
-     - 19 to 22
+     - 15 to 16
      - Pixel reset
    * - samp_rst_top
-     - 19 to 29
+     - 15 to 29
      - CS- top plate to vcm
    * - samp_rst
-     - 19 to 30
+     - 15 to 30
      - CS- bottom plate to col
    * - row_next
      - 31

@@ -164,3 +164,127 @@ the schematic unless they name the extracted core, and come from
        both devices of a stack, see signoff/pending.
      - Rows ota_gain_supply and ota_saturation_supply (vdd 1.08 and
        1.32 V at every corner); the crossings record.
+   * - S4
+     - The noise decks biased floating nodes through 1e10 Ohm shunts,
+       whose thermal noise is each node's kT/C below 30 Hz, and weighted
+       the OTA as if its low-frequency noise cancelled between the reset
+       and hold instants.
+     - high
+     - Floating nodes are held by 1e15 H inductors. Each source is
+       referred to the held output by the transfer derived in the error
+       budget (Error budget of the channel, section 3): the pixel line
+       through the double sampling, the OTA through its charge gains at
+       the two instants, each switch as the charge that it leaves. The
+       bench prints weighted and unweighted lines and the largest devices
+       of each configuration; fingers of the extracted core are joined
+       into devices by their nets.
+     - Row noise at 85 C at every corner; tests/test_noise.py and
+       tests/test_hierarchy.py.
+   * - S5
+     - The pixel and sink line was 193.5 uV at ff_hot against its 80 uV
+       share, and the noise row missed at 317.4 uV.
+     - high
+     - The sink's reference string is rppd (7.4 to 12.1 uA over the
+       corners) with a 3 pF gate filter, the follower is 3 um and the
+       select 4.5 um, and the OTA's PMOS mirror is 0.8 um long, which
+       halved the flicker of M8. The line is 125 uV and the total 299.0 uV
+       at ff_hot, 85 C, on the extracted core. The line stays over its
+       share, held by the sink mirror at the compliance knee and by the
+       column line itself.
+     - Row noise; row sink_compliance (0.269 V at ff_hot).
+   * - S6
+     - Common-mode margin of 44.97 degrees at ff, -40 C, and 8.4 MHz of
+       crossover at ss, 85 C, 1.08 V.
+     - medium
+     - The constant-gm bias (S2) and the smaller Ca (S1). At the
+       crossings the worst figures are 53.4 degrees at ff, -40 C and
+       11.6 MHz at ss, 85 C, 1.08 V (schematic).
+     - Rows loop_crossover_temps, phase_margin_temps, cm_phase_margin_temps
+       and the reset rows at -40 and 85 C on every corner.
+   * - S7
+     - The loops were judged only with the outputs at vcm.
+     - medium
+     - The loop and cmloop benches also run with CF charged to put the
+       outputs at vcm plus and minus 0.2 V, and the rows take the worst of
+       the three points. The margins move by less than 0.5 degree.
+     - Rows phase_margin_swing, cm_phase_margin_swing and the -40 and 85 C
+       rows.
+   * - S8
+     - The column still rose 1.3 to 2.8 mV in the last 20 ns before the
+       reset sample.
+     - medium
+     - pix_rst moved to cycles 15 and 16, so the reset sample comes 300 ns
+       after its start, and the follower is 3 um wide. The channel bench
+       reads a dummy row after power-up.
+     - Row column_settled (at most 0.4 mV, every corner).
+   * - S9
+     - The equations bench took Ceq1 from the .ac that it checks.
+     - low
+     - Ceq1 is the load capacitor's value at the operating point plus the
+       cascodes' .op capacitances.
+     - Rows equations_gain and equations_ugf.
+
+3. Findings on the bias, refresh and timing changes
+===================================================
+
+The changes that answer S1 to S3 and S8 (a constant-gm reference, refresh
+levels from replicas, the resistor bodies on the substrate, a new row
+table and the drawn strip) were reviewed by reading and by single-device
+runs before they were built. The findings and what was done with each are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A constant-gm reference alone lowers the current at ss_cold (0.68
+       of tt against 0.72 for the first cut), and about a quarter of the
+       first cut's loss lay after the reference.
+     - high
+     - The reference diode runs at the input pair's current density and
+       the level-shifter tails keep 1 um, which together hold gm of M2a
+       within 0.58 to 0.66 mS over the corners (Design failures met,
+       note 25). The loss after the reference came from M8 in triode,
+       which the centred refresh levels removed.
+     - Rows loop_crossover and settling; bench ota_op.
+   * - C2
+     - Replicas that track the saturation voltage move the folding nodes
+       off the middle of their window: 0.124 V at ss_cold, 0.221 V at
+       ff_hot.
+     - high
+     - The levels are taps referred to vcm, midway between each rail and
+       the output's extreme, with replicas of M6 and M7 at their own
+       current density.
+     - Rows ota_saturation and ota_saturation_supply.
+   * - C3
+     - No refresh level gives 50 mV to both devices of a folding stack at
+       85 C, nor on the PMOS side at 1.08 V.
+     - medium
+     - None possible at these sizes. The rows stay listed with this
+       arithmetic.
+     - signoff/pending.
+   * - C4
+     - A larger Ca would make the start-up row worse, because the sense
+       node lags the outputs by the resistors' RC during the ramp.
+     - medium
+     - Ca is 50 fF, smaller than before.
+     - Row startup.
+   * - C5
+     - The proposed row table would not show the reset sample within
+       0.4 mV, because the column's rise follows the start of pix_rst.
+     - medium
+     - pix_rst moved four cycles earlier, not two, and the follower is
+       3 um wide.
+     - Row column_settled.
+   * - C6
+     - The row table lives in the sequencer, its testbench and the fixed
+       phases of the benches.
+     - low
+     - All three changed together; the flow runs again in CI.
+     - Rows sequencer_bench and flow_setup.

@@ -272,3 +272,47 @@ outputs sat near 0.78 V. The replica now carries half the reference
 current (1.8 uA at tt), and M12 returns that current to vss so that it does
 not lift the divider tap. The core is settled about 3.3 us after power-up
 at ss_cold.
+
+29. Spurious noise of the poly resistors at high frequency
+===========================================================
+
+The noise bench stopped on its own consistency check at ss_cold, and at
+ff, 85 C, 1.08 V it gave 56 mV. The kit's r3_cmc model of each rhigh
+segment of the common-mode sense makes the output density rise by six
+orders between 250 MHz and 1 GHz there (from about 1.2 GHz at tt), while
+every MOS device keeps falling. The sweeps now end at 1 GHz, where the
+induced gate noise of the MOS models stops being physical as well, and the
+kit's resistors are counted to 100 MHz, far above the filtering of their
+own nodes. Their figure at the three corners moved by less than 0.1 uV.
+
+30. Column still moving at the reset sample
+===========================================
+
+With the first row table the column still rose 1.3 to 2.8 mV in the last
+20 ns before the reset sample, because the 1.5 um follower settles the
+column with a time constant near 54 ns and had only 220 ns after the start
+of pix_rst. The signal sample keeps less time (640 ns after row_next is
+ample for the falling edge, 0.05 mV at ss_cold), so pix_rst moved to
+cycles 15 and 16 with the reset sample still at the end of cycle 29, and
+the follower is 3 um wide. The first read after power-up then still moved
+0.44 mV at tt and ff_hot, because its sampling plates start from ground and
+pull the column down by about 290 mV when samp_sig closes. The channel
+bench now reads a dummy row first, as a sensor does after power-up. The
+column moves 0.21 mV at tt, 0.35 mV at ss_cold and 0.18 mV at ff_hot
+(bench channel, schematic core).
+
+31. Slow tail of the dark read at 85 C
+======================================
+
+At 85 C, and most at ff with a 1.08 V core rail, the dark row reaches about
+0.5 mV of its final value within 100 ns and then drifts onto it over
+several hundred nanoseconds. In amplify the reset-load plates (Cda, Cdb)
+float and follow the outputs; the plate of the falling output goes 0.2 V
+below ground, where its switch M18 conducts backwards, and at 1.08 V the
+PMOS cascode of the high output is in triode as well. Resetting the plates
+to vcm instead of ground removed the tail on the schematic (settling at
+ff_hot from 147 to 126 ns), but with the switch's source at 0.55 V a lone
+NMOS leaves 49 degrees of reset margin at ss_cold. The fix, a transmission
+gate to vcm, changes the drawn core and is not built yet; settling at
+ff_hot is 166 ns on the extracted core, within its 200 ns, and the 1.08 V
+case is listed under row settling_low_supply.
