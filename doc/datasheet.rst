@@ -253,7 +253,51 @@ kT/C, at 85 C. No figure is from an extracted layout yet.
 The full list of rows, with every corner, is the results table of the
 README, which is copied from a whole sign-off run.
 
-6. Curves
+6. Area and layout
+==================
+
+The OTA core is drawn in Magic by one script (``layout/ota_core.tcl``,
+``make layout``) as a strip 39.6 um wide and 405 um long, the width of the
+channel's 40 um strip. It passes the kit's DRC deck and LVS in
+``signoff run signoff/ota_core.toml``, which also measures the area below.
+The input pairs are common-centroid quads with dummies, the folding sources
+are interdigitated, the coupling capacitors are mirrored about the centre
+line, and the two averaging resistors are one interleaved array of 100
+rhigh segments. The other blocks are not drawn yet. Their areas are
+estimates: the sum of their capacitor plates, resistor bodies and
+transistor footprints from the netlists, scaled by the ratio of the drawn
+core's area to the same sum for the core (0.73).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - ota_core
+     - 16055
+     - Drawn, LVS check of ``signoff/ota_core.toml``
+   * - column_sink
+     - 5900
+     - Estimate (3 pF filter, 2 mm of rppd)
+   * - cr_network with its six level shifters
+     - 1200
+     - Estimate
+   * - sample_hold with its two level shifters
+     - 1100
+     - Estimate
+   * - Channel
+     - 24300
+     - About 610 um of the 40 um strip
+
+The drawn core is shown below (``make layout-image``), with its long axis
+horizontal: the array of averaging resistors at the left, the device rows
+in the middle, and the coupling and reset-load capacitors at the right.
+
+.. image:: ota_core_layout.png
+
+7. Curves
 =========
 
 The whole-channel read at typical is shown below (schematic, bench

@@ -22,15 +22,22 @@ makes the row phases from a 50 MHz clock and a row-start pulse.
 
 ## 1. Results
 
-Every figure below comes from the schematic netlists (xschem cells and the
-hand-written channel above them) simulated in ngspice at the three corners
-of the specification: tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 2.97 V,
--40 C, worst-case passives) and ff_hot (1.32 V, 3.63 V, 85 C, best-case
-passives). No figure comes from an extracted layout yet, because ota_core
-is not drawn, and the real-number model is not built. The noise figure is
-an estimate from .noise and the kT/C of the netlist's capacitors, since
-ngspice has no periodic noise analysis. Items that miss are listed, with
-their reasons, in `signoff/pending`.
+The figures below come from ngspice at the three corners of the
+specification: tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 2.97 V, -40 C,
+worst-case passives) and ff_hot (1.32 V, 3.63 V, 85 C, best-case passives).
+The OTA core (ota_core) is drawn in Magic, and every bench that holds it
+simulates its extracted netlist, gain error and settling among them; the
+other cells are simulated as schematics (xschem cells and the hand-written
+channel above them). Sign-off calls a row met on the schematic whenever a
+bench holds any schematic cell, so rows that hold the extracted core say so
+too. The benches ota_op, equations and cmloop build the OTA core from the
+schematics of its subcells instead, because they read named devices or cut
+a loop inside the core. The real-number model is not built yet. The noise
+figure is an estimate from .noise and the sampled kT/C of the netlist's
+capacitors, because ngspice has no periodic noise analysis. Items that miss
+are listed, with their reasons, in `signoff/pending`. The drawn core is
+signed off on its own in `signoff/ota_core.toml` (DRC, LVS, its gain and the
+project's own LU.b and wide-metal spacing script).
 
 <!-- results start -->
 The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 70e7b8d left in build/signoff/channel/spec/table.md.
@@ -98,11 +105,19 @@ two planted faults 36 s. The schematics in
 `python3 tools/schematic.py NAME`.
 
 The benches that run the channel start from a power-up with the rails
-ramped in 100 ns and read their first row at 3 us, because the column
-sink's filtered mirror takes about 3 us to reach its current. The
-sequencer runs in ngspice through d_cosim on Icarus, and every phase
-reaches the analog cells through kit standard cells and the channel's own
-level shifters.
+ramped in 100 ns. The whole-channel bench reads a dummy row at 5 us and its
+three measured rows from 6 us, because the column sink's filtered mirror is
+within 3% of its current only after about 6 us at ss_cold, and the first
+row after power-up starts from discharged sampling plates. The sequencer
+runs in ngspice through d_cosim on Icarus, and every phase reaches the
+analog cells through kit standard cells and the channel's own level
+shifters.
+
+`make crossings` (about 10 minutes with `make -j10`) runs each block's
+shortest bench at the six crossings of the ranges in
+`signoff/crossings/crossings.toml`; the record is in `doc/crossings.rst`.
+`make layout` draws the OTA core into `build/layout/ota_core.gds`, and
+`make layout-image` renders `doc/ota_core_layout.png`.
 
 ## 3. Layout of the repository
 
@@ -114,6 +129,7 @@ level shifters.
 | `readout/` | Python measurement code, bench scripts and the published OTA equations |
 | `rtl/`, `tb/` | The sequencer and its testbenches |
 | `flow/` | The sequencer through the kit's stock OpenROAD flow, slow and fast corners |
+| `layout/` | The Magic Tcl script that draws the OTA core, its GDS fix-up and render scripts, and the LU.b and wide-metal spacing script |
 | `tests/` | pytest tests of the measurement code, self-written cases and the planted faults |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (channel, drawn OTA core, crossings), the locked limits and the pending list |
 | `doc/` | Datasheet, error budget, design review and failure notes |
