@@ -164,11 +164,13 @@ below. Without a row_start it waits in an idle state with only ota_rst high.
 5. Characteristics
 ==================
 
-The figures below are from the schematic netlists, simulated with
-``signoff sim signoff/channel.toml`` on the benches named, at the three
-corners of the specification. They are the worst over the corners unless a
-corner is named. The noise is an estimate from .noise and the netlist's
-kT/C, at 85 C. No figure is from an extracted layout yet.
+The figures below are from the CI run of ``signoff run
+signoff/channel.toml`` on the benches named, at the three corners of the
+specification and the temperatures and rails of each row. They are the
+worst over the corners, with the corner named. Every bench that holds the
+OTA core simulates its extracted netlist; the other cells are schematics.
+The OTA gain comes from the schematic subcells of the core. The noise is an
+estimate from .noise and the sampled kT/C of the netlist, at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -176,57 +178,62 @@ kT/C, at 85 C. No figure is from an extracted layout yet.
 
    * - Characteristic
      - Limit
-     - First cut
+     - Worst
      - Unit
      - Bench
    * - Read error of three rows, share of the 0.8 V span
      - 2
-     - 1.12
+     - 1.38 (ff_hot)
      - %
      - channel
-   * - Double-sampled gain error, 400 mV step
+   * - Double-sampled gain error, 400 mV step, extracted core
      - 2
-     - 0.59
+     - 0.83 (ff_hot)
      - %
      - channel
-   * - Settling to 0.1% after the amplify edge
+   * - Settling to 0.1% after the amplify edge, extracted core
      - 200
-     - 173 (ss_cold)
+     - 166.2 (ff_hot)
+     - ns
+     - settling
+   * - Same, core rail at 1.08 V (missed)
+     - 200
+     - 335.7 (ff_hot)
      - ns
      - settling
    * - Differential loop phase margin, gain 2
      - 60 min
-     - 95.8
+     - 93.9 (ff, -40 C)
      - deg
      - loop
    * - Differential loop crossover, gain 2
      - 8.5 min
-     - 10.3 (ss_cold)
+     - 10.5 (ss, 85 C)
      - MHz
      - loop
    * - Common-mode loop phase margin
      - 45 min
-     - 50.8
+     - 53.4 (ff, -40 C)
      - deg
      - cmloop
    * - Output common mode 1 us after a 10 us rail ramp
      - 20
-     - 10.3
+     - 14.4 (ss_cold)
      - mV
      - startup
    * - Channel noise, column referred, 85 C
      - 300
-     - 315 (ff_hot)
+     - 299 (ff_hot)
      - uV
      - noise
    * - Channel power, tt
      - 250
-     - 165
+     - 183
      - uW
      - channel
-   * - OTA DC gain, outputs at vcm plus and minus 0.2 V
+   * - OTA DC gain, outputs at vcm plus and minus 0.2 V (missed)
      - 60 min
-     - 58.7 (ss_cold)
+     - 58.4 (ss_cold)
      - dB
      - ota_op
    * - Column at full scale
@@ -234,19 +241,14 @@ kT/C, at 85 C. No figure is from an extracted layout yet.
      - 1.39 (ss_cold)
      - V
      - pixel_op
-   * - Column sink current
-     -
-     - 7.4 to 12.1
-     - uA
-     - pixel_op
    * - Column-to-column gain mismatch, 30 samples at tt
      - 0.2
-     - 0.07
+     - 0.076
      - %
      - gain
    * - Level shifter delay, pixel rail 2.97 and 3.63 V
      - 5
-     - 1.86
+     - 1.86 (ff_hot)
      - ns
      - shifter
 

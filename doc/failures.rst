@@ -50,6 +50,17 @@ resizing brought it to 1.35 V, which is the overshoot of a plain inverter
 at a 1.32 V rail with a 100 ps input edge. It is still above 1.32 V in
 transient at ff_hot and stays open as the row shifter_thin_oxide.
 
+Two more attempts were run on a copy with the shifter bench at ff_hot.
+Doubling C15 and C16 to 40 fF took the kick off the ground-switch nodes
+(1.344 V), and the largest stress moved to the amp_b inverter (M1). A
+further 20 fF on amp_b brought it to 1.337 V, and the largest stress moved
+to the input inverter of the ota_rst shifter. Each step only hands the
+overshoot to the next inverter: any inverter on the 1.32 V rail whose input
+rises in 100 ps pushes its output above the rail through its gate-drain
+capacitance, as the kit's standard cells do too. Neither change was kept,
+because neither meets the row and both slow the edges that the
+break-before-make logic times.
+
 6. Row driver overshoot
 =======================
 
@@ -316,3 +327,21 @@ NMOS leaves 49 degrees of reset margin at ss_cold. The fix, a transmission
 gate to vcm, changes the drawn core and is not built yet; settling at
 ff_hot is 166 ns on the extracted core, within its 200 ns, and the 1.08 V
 case is listed under row settling_low_supply.
+
+32. PMOS stack at a 1.08 V core rail
+====================================
+
+With the core rail at 1.08 V and 85 C the PMOS stack of the high output has
+0.34 V between vdd and the output at vcm + 0.2 V. At ff_hot the folding
+source M8b took 0.209 V against a saturation voltage of 0.168 V and the
+cascode M7b 0.131 V against 0.150 V, so M7b ran in triode (gain 50.9 dB,
+margin -18.8 mV on ota_op). The two saturation voltages and 50 mV for each
+device need 0.418 V, about 80 mV more than the rail leaves. Two attempts
+were run on a copy with ota_op at all three corners. Raising the PMOS
+refresh level (tap7 divider 14.3/43.7 um instead of 16.8/41.2 um) shared
+the room better (53.1 dB, +4.9 mV at ff_hot and 1.08 V) but took the
+margin at ss_cold from 28.8 to 6.4 mV. Doubling M7 lowered its saturation
+voltage by only a few millivolts and cut its coupling ratio (50.5 dB,
+-17.8 mV). Neither was kept. Both rows stay listed as ota_gain_supply and
+ota_saturation_supply with the first cut's figures.
+

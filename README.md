@@ -40,48 +40,60 @@ signed off on its own in `signoff/ota_core.toml` (DRC, LVS, its gain and the
 project's own LU.b and wide-metal spacing script).
 
 <!-- results start -->
-The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 70e7b8d left in build/signoff/channel/spec/table.md.
+The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit a1d1b74 left in build/signoff/channel/spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel reads three rows, typical corner | at most 2 | 1.0238 | % | tt | 1.0238 | 1.0238 | met on the schematic |
-| Whole channel reads three rows | at most 2 | 1.1225 | % | ff_hot | 0.98987 | 1.1225 | met on the schematic |
-| Double-sampled gain error, 400 mV column step | at most 2 | 0.59169 | % | ff_hot | 0.4386 | 0.59169 | met on the schematic |
-| Settling to 0.1 % of the final output after the amplify edge | at most 200 | 173.3 | ns | ss_cold | 99.23 | 173.3 | met on the schematic |
-| Differential loop phase margin, gain 2, real load | at least 60 | 95.78 | deg | ss_cold | 95.78 | 99.02 | met on the schematic |
-| Output common mode 1 us after a 10 us rail ramp | at most 20 | 10.254 | mV | ss_cold | 0.5303 | 10.254 | met on the schematic |
-| Column-referred noise at 85 C, .noise plus sampled kT/C | at most 300 | 317.4 | uV | ff_hot temp=85 | 228.1 | 317.4 | missed on the schematic |
-| Power from both rails | at most 250 | 160.77 | uW | tt | 160.77 | 160.77 | met on the schematic |
-| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00069779 |  | tt, sigma/mean of 30 samples | 0.00069779 | 0.00069779 | met on the schematic (stretch) |
+| Whole channel reads three rows, typical corner | at most 2 | 1.1102 | % | tt | 1.1102 | 1.1102 | met on the schematic |
+| Whole channel reads three rows | at most 2 | 1.38 | % | ff_hot | 0.94039 | 1.38 | met on the schematic |
+| Double-sampled gain error, 400 mV column step | at most 2 | 0.83076 | % | ff_hot | 0.61791 | 0.83076 | met on the schematic |
+| Settling to 0.1 % of the final output after the amplify edge | at most 200 | 166.2 | ns | ff_hot | 137.1 | 166.2 | met on the schematic |
+| Differential loop phase margin, gain 2, real load | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic |
+| Output common mode 1 us after a 10 us rail ramp | at most 20 | 14.389 | mV | ss_cold | 1.9634 | 14.389 | met on the schematic |
+| Column-referred noise at 85 C, .noise plus sampled kT/C | at most 300 | 299 | uV | ff_hot temp=85 | 243.9 | 299 | met on the schematic |
+| Power from both rails | at most 250 | 183.2 | uW | tt | 183.2 | 183.2 | met on the schematic |
+| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00075981 |  | tt, sigma/mean of 30 samples | 0.00075981 | 0.00075981 | met on the schematic (stretch) |
 | INL over full swing, share of full scale | at most 0.1 |  | % |  |  |  | not measured (stretch) |
-| Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8459 |  | ss_cold | 0.8459 | 1.2384 | met on the schematic |
-| Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.9517 |  | ff_hot | 0.9517 | 0.9617 | met on the schematic |
-| Common-mode loop phase margin | at least 45 | 50.77 | deg | tt | 50.77 | 51.2 | met on the schematic |
+| Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8923 |  | ff_hot | 0.8923 | 0.9708 | met |
+| Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.9252 |  | ff_hot | 0.9252 | 0.9275 | met |
+| Common-mode loop phase margin | at least 45 | 57.57 | deg | ff_hot | 57.57 | 63.54 | met on the schematic |
 | Model gain against transistor gain | at most 0.3 |  | % |  |  |  | not measured |
 | Self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 14.996 | ns | tt | 14.996 | 14.996 | met |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.1999 | ns | tt | 0.1999 | 0.1999 | met |
-| OTA differential DC gain, outputs at vcm plus and minus 0.2 V | at least 60 | 58.703 | dB | ss_cold | 58.703 | 60.407 | missed on the schematic |
-| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V | at least 50 | 27.76 | mV | ff_hot | 27.76 | 46.655 | missed on the schematic |
-| Differential loop phase margin in the reset configuration | at least 45 | 110.64 | deg | ff_hot | 110.64 | 113.85 | met on the schematic |
-| Common-mode loop phase margin in the reset configuration | at least 45 | 63.83 | deg | ff_hot | 63.83 | 69.46 | met on the schematic |
-| Differential loop crossover in the amplify configuration | at least 8.5 | 10.285 | MHz | ss_cold | 10.285 | 17.143 | met on the schematic |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 14.805 | ns | tt | 14.805 | 14.805 | met |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
+| Settling to 0.1 % after the amplify edge with the core rail at 1.08 V | at most 200 | 335.7 | ns | ff_hot vdd=1.08 | 137.1 | 335.7 | missed on the schematic |
+| OTA differential DC gain, outputs at vcm plus and minus 0.2 V | at least 60 | 58.396 | dB | ss_cold | 58.396 | 59.562 | missed |
+| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V | at least 50 | 16.683 | mV | ff_hot | 16.683 | 55.709 | missed |
+| OTA differential DC gain, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 60 | 50.867 | dB | ff_hot vdd=1.08 | 50.867 | 63.221 | missed |
+| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 50 | -18.848 | mV | ff_hot vdd=1.08 | -18.848 | 69.821 | missed |
+| Differential loop phase margin in the reset configuration | at least 45 | 100.46 | deg | ff_hot | 100.46 | 109.19 | met on the schematic |
+| Common-mode loop phase margin in the reset configuration | at least 45 | 69.27 | deg | ff_hot | 69.27 | 80.9 | met on the schematic |
+| Differential loop crossover in the amplify configuration, outputs at vcm and at vcm plus and minus 0.2 V | at least 8.5 | 15.511 | MHz | tt | 15.511 | 16.352 | met on the schematic |
+| Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C | at least 8.5 | 10.542 | MHz | ss_cold temp=85 | 10.542 | 23.584 | met on the schematic |
+| Differential loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic |
+| Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 60 | 93.89 | deg | ff_hot temp=-40 | 93.89 | 98.86 | met on the schematic |
+| Differential loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 100.46 | deg | ff_hot temp=85 | 100.46 | 110.34 | met on the schematic |
+| Common-mode loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 45 | 57.57 | deg | ff_hot | 57.57 | 63.54 | met on the schematic |
+| Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 45 | 53.44 | deg | ff_hot temp=-40 | 53.44 | 66.59 | met on the schematic |
+| Common-mode loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 66.81 | deg | ff_hot temp=-40 | 66.81 | 80.9 | met on the schematic |
 | Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V | at most 1 | 0.2398 |  | ff_hot | 0.2117 | 0.2398 | met on the schematic |
 | Level shifter reaches both rails, pixel rail at both ends of its range | at least 1 | 1 |  | tt vddpix=2.97 | 1 | 1 | met on the schematic |
 | Level shifter delay, pixel rail at both ends of its range | at most 5 | 1.8595 | ns | ff_hot vddpix=2.97 | 1.417 | 1.8595 | met on the schematic |
 | Largest voltage across an sg13_lv device of the level shifter in transient | at most 1.32 | 1.3506 | V | ff_hot vddpix=2.97 | 1.1653 | 1.3506 | missed on the schematic |
-| Column at full scale with the hard reset | at least 1.2 | 1.3772 | V | ss_cold | 1.3772 | 1.8579 | met on the schematic |
-| Column voltage at which the sink current falls by 1% | at most 0.3 | 0.26661 | V | ff_hot | 0.17443 | 0.26661 | met on the schematic |
+| Column movement in the last 20 ns before each sampling edge | at most 0.4 | 0.284 | mV | ss_cold | 0.181 | 0.284 | met on the schematic |
+| Column at full scale with the hard reset | at least 1.2 | 1.3883 | V | ss_cold | 1.3883 | 2.0311 | met on the schematic |
+| Column voltage at which the sink current falls by 1% | at most 0.3 | 0.26857 | V | ff_hot | 0.19137 | 0.26857 | met on the schematic |
 <!-- results end -->
 
 The sequencer rows come from Icarus and the OpenROAD flow, not from ngspice.
 The row of the self-checking sequencer bench is met against the bench's own
 reference of the row table; the bench does not run around the channel model
-yet, which is listed in `signoff/pending`. The gain and settling rows are
-judged on the schematic OTA core, while the specification takes them on the
-extracted core, which is also listed there.
+yet, which is listed in `signoff/pending`. Every row whose bench holds the
+OTA core, gain error and settling among them, simulates its extracted
+netlist, although the table says "on the schematic" for them because the
+other cells of those benches are schematics.
 
 ## 2. Set-up and use
 
@@ -99,9 +111,9 @@ OPEN` means that every failing item is listed in `signoff/pending`.
 
 `.ci/run` installs the packages that it uses, builds everything from source
 and runs `make check`, then prints `signoff/pending`. On an 8-core machine
-the whole run took 317 s, of which the sign-off's rows took 274 s and its
-two planted faults 36 s. The schematics in
-`xschem/` are generated: edit `xschem/src/NAME.cir` and run
+the whole run took 907 s, of which the channel's rows took 848 s, its two
+planted faults 28 s and the drawn core's configuration about 15 s. The
+schematics in `xschem/` are generated: edit `xschem/src/NAME.cir` and run
 `python3 tools/schematic.py NAME`.
 
 The benches that run the channel start from a power-up with the rails
