@@ -9,8 +9,8 @@ L 4 -160 -500 1120 -500 {}
 T {level_shifter   core-rail logic to pixel-rail gate drive} -150 -548 0 0 0.6 0.6 {}
 T {input inverter, core rail} -100 -470 0 0 0.3 0.3 {}
 T {ratioed latch} 560 -470 0 0 0.3 0.3 {}
-T {output inverters} 300 -470 0 0 0.3 0.3 {}
-T {output inverters} 880 -470 0 0 0.3 0.3 {}
+T {output inverter} 300 -470 0 0 0.3 0.3 {}
+T {output inverter} 880 -470 0 0 0.3 0.3 {}
 N -120 -420 950 -420 {lab=vddpix}
 N -120 -360 30 -360 {lab=vdd}
 N -120 0 950 0 {lab=vss}
