@@ -9,17 +9,14 @@ export PDK_ROOT PDK
 
 BUILD    := build
 NETLISTS := $(BUILD)/netlists
-CELLS    := $(basename $(notdir $(wildcard xschem/src/*.cir)))
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 KIT_XSCHEM := $(PDK_ROOT)/$(PDK)/libs.tech/xschem
 
 .DELETE_ON_ERROR:
 
 # Schematics
-.PHONY: all netlists schematics rtl test check channel clean
+.PHONY: all netlists rtl test check channel clean
 all: netlists rtl
-
-schematics:
-	python3 tools/schematic.py
 
 netlists: $(CELLS:%=$(NETLISTS)/%.spice)
 
@@ -59,7 +56,7 @@ check: test
 channel: netlists rtl
 	signoff sim signoff/channel.toml channel --corner tt
 	python3 -m readout.channel_post --folder $(BUILD)/signoff/channel.sim.channel/spec/channel/tt \
-	    --plot doc/channel_read.png
+	    --plot $(BUILD)/channel_read.png
 
 clean:
 	rm -rf $(BUILD)

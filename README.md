@@ -112,9 +112,17 @@ OPEN` means that every failing item is listed in `signoff/pending`.
 `.ci/run` installs the packages that it uses, builds everything from source
 and runs `make check`, then prints `signoff/pending`. On an 8-core machine
 the whole run took 907 s, of which the channel's rows took 848 s, its two
-planted faults 28 s and the drawn core's configuration about 15 s. The
-schematics in `xschem/` are generated: edit `xschem/src/NAME.cir` and run
-`python3 tools/schematic.py NAME`.
+planted faults 28 s and the drawn core's configuration about 15 s.
+
+The leaf cells are drawn xschem schematics in `xschem/`, and `make
+netlists` writes their SPICE netlists into `build/netlists/`. They replaced
+schematics that a script had typed out from small source netlists. When
+they did, the nine new netlists were compared with those of commit a1d1b74
+as sorted lines without comments, and every one was the same, device for
+device (pixel 3 lines, column_sink 19, level_shifter 10, cr_network 72, ota
+34, cmfb 114, ota_bias 17, ota_core 168, sample_hold 22). netgen also
+matched each cell uniquely. `make schematic-image` renders
+`doc/ota_schematic.png` from `xschem/ota.sch`; it needs xvfb-run.
 
 The benches that run the channel start from a power-up with the rails
 ramped in 100 ns. The whole-channel bench reads a dummy row at 5 us and its
@@ -135,7 +143,7 @@ shortest bench at the six crossings of the ranges in
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells as xschem schematics, typed out by `tools/schematic.py` from `xschem/src/*.cir` |
+| `xschem/` | Leaf cells as drawn xschem schematics and their symbols |
 | `spice/` | The channel above the leaf cells, hand-written SPICE |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
 | `readout/` | Python measurement code, bench scripts and the published OTA equations |
