@@ -333,15 +333,38 @@ case is listed under row settling_low_supply.
 
 With the core rail at 1.08 V and 85 C the PMOS stack of the high output has
 0.34 V between vdd and the output at vcm + 0.2 V. At ff_hot the folding
-source M8b took 0.209 V against a saturation voltage of 0.168 V and the
-cascode M7b 0.131 V against 0.150 V, so M7b ran in triode (gain 50.9 dB,
+source M8b takes 0.209 V against a saturation voltage of 0.168 V and the
+cascode M7b 0.131 V against 0.150 V, so M7b runs in triode (gain 50.9 dB,
 margin -18.8 mV on ota_op). The two saturation voltages and 50 mV for each
-device need 0.418 V, about 80 mV more than the rail leaves. Two attempts
-were run on a copy with ota_op at all three corners. Raising the PMOS
-refresh level (tap7 divider 14.3/43.7 um instead of 16.8/41.2 um) shared
-the room better (53.1 dB, +4.9 mV at ff_hot and 1.08 V) but took the
-margin at ss_cold from 28.8 to 6.4 mV. Doubling M7 lowered its saturation
-voltage by only a few millivolts and cut its coupling ratio (50.5 dB,
--17.8 mV). Neither was kept. Both rows stay listed as ota_gain_supply and
-ota_saturation_supply with the first cut's figures.
+device need 0.418 V, about 80 mV more than the rail leaves, so the rows
+ota_gain_supply and ota_saturation_supply cannot be met at ff_hot with
+1.08 V. Two more attempts were run with ota_op at all three corners.
+Doubling M7 lowered its saturation voltage by only a few millivolts and cut
+its coupling ratio (50.5 dB, -17.8 mV). Raising the PMOS refresh level
+shares the room between M7b and M8b instead: with the tap7 divider at 13.8
+and 44.2 um instead of 16.8 and 41.2 um, ff_hot at 1.08 V gives 53.5 dB and
++9.8 mV, but the least margin at ss_cold falls from 28.8 to 1.9 mV and at
+tt from 55.7 to 47.7 mV, and note 33 gives its cost in noise. Neither was
+kept.
 
+33. Settling tail at a 1.08 V core rail
+=======================================
+
+Note 31 put the slow tail at ff_hot with 1.08 V on the floating reset-load
+plates. Three attempts with the settling bench at ff_hot showed otherwise.
+Returning the plates to vcm through a 2 um NMOS, on the schematic core,
+mended the tail at 1.32 V (147 to 126 ns) but not at 1.08 V (360 to
+372 ns), and cost reset margin (49.1 degrees differential and 45.9 degrees
+common mode at ss_cold). A 1 um by 0.5 um switch to ground, to cut its
+backward leak, made both cases worse (620 and 645 ns), because the plate
+no longer reset within the row. Raising the PMOS refresh level (note 32)
+took the tail away, so the cause at 1.08 V is the PMOS cascode in triode.
+On the drawn and extracted core the 14.3 um divider gave 201.5 ns and the
+13.8 um divider 192.7 ns at ff_hot with 1.08 V, and 140.3 and 166.2 ns at
+ss_cold and tt. The 13.8 um divider, however, moves the PMOS folding node
+about 30 mV closer to vdd at 1.32 V as well, where M8 then shields its
+cascode less: the noise at ff_hot rose from 299.0 to 307.2 uV, with M7a and
+M7b at 74 uV each, and the noise row is the specification's. The divider
+is a ratio of vdd - vcm, so it cannot give M7 more room at 1.08 V without
+taking it from M8 at 1.32 V. The drawn core keeps the 16.8 um divider, and
+the row settling_low_supply stays listed with these figures.
