@@ -53,7 +53,7 @@ check: test
 	done; exit $$status
 
 # Main job: the whole-channel read at typical, with a plot
-channel: netlists rtl
+channel: netlists rtl layout
 	signoff sim signoff/channel.toml channel --corner tt
 	python3 -m readout.channel_post --folder $(BUILD)/signoff/channel.sim.channel/spec/channel/tt \
 	    --plot $(BUILD)/channel_read.png

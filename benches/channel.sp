@@ -176,6 +176,7 @@ let step2 = col_rst2 - col_sig2
 let step3 = col_rst3 - col_sig3
 let power_uw = power_avg * 1e6
 print step1 step2 step3 out1 out2 out3 hold_cm3 power_uw col_move_mv
-wrdata read.txt v(col) hold_diff v(xdut.outp) v(xdut.outn)
+wrdata read.txt v(col) hold_diff v(xdut.outp) v(xdut.outn) v(samp_sig_top)
++ v(samp_rst_top) v(amp) v(hold_track)
 .endc
 .end

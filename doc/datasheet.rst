@@ -1,19 +1,20 @@
-=====================================
+=======================================
 etacolumnreadout column readout channel
-=====================================
+=======================================
 
 1. Description
 ==============
 
 The channel reads one column of a scintillator-covered 3T pixel array on
-IHP SG13G2. The selected pixel's signal level is sampled on CS+, the pixel
-is reset through its sg13_hv PMOS and its reset level is sampled on CS-.
-During the amplify phase the two column-side plates are joined, so the
-difference of the samples moves onto the feedback capacitors of a fully
-differential OTA at a gain of CS/CF = 2. A pair of COS capacitors shifts
-the output range, so a dark read lands near -0.4 V and a full-scale read
-near +0.4 V differential. The sample-and-hold tracks the OTA during the
-amplify phase and holds the result on 1 pF per side.
+IHP SG13G2 and delivers a differential voltage at a gain of 2.00 for the
+column ADC that follows. The selected pixel's signal level is sampled on
+CS+, the pixel is reset through its sg13_hv PMOS, and its reset level is
+sampled on CS-. During the amplify phase the two column-side plates are
+joined, so the difference of the samples moves onto the feedback
+capacitors of a fully differential OTA at a gain of CS/CF = 2. A pair of
+COS capacitors shifts the output range, so a dark read lands near -0.4 V
+and a full-scale read near +0.4 V differential. The sample-and-hold tracks
+the OTA during the amplify phase and holds the result on 1 pF per side.
 
 The OTA is an inverter-based folded cascode on sg13_lv whose cascode gates
 are driven in feedforward from the opposite half's folding nodes (the
@@ -21,8 +22,23 @@ published circuit, CMOS Fully Differential Feedforward-Regulated Folded
 Cascode Amplifier, section 3.1). Each cascode gate is coupled through a
 cap_cmim capacitor and its DC level is refreshed from a replica while the
 OTA is in reset, which widens the output window beyond that of the direct
-connection. Its bias comes from the common-mode feedback alone, whose
-level shifters compare the averaged output with vcm.
+connection. Its bias comes from the common-mode feedback, whose level
+shifters compare the averaged output with vcm, and a constant-gm reference
+sets the cascode levels.
+
+The blocks of the channel are shown below. The pixel, the column line and
+the row driver belong to the array and are supplied by the benches.
+
+.. code-block:: text
+
+     vddpix                                      vdd (core)
+       |                                           |
+    pd-[pixel]--col--+--[cr_network]--inp/inn--[ota_core]--outp/outn--[sample_hold]--hold_p/hold_n
+       rst_b sel     |   CS, CF, COS      ^      ota, cmfb,    |           1 pF each
+                [column_sink]             |      ota_bias      |
+                   10 uA                  +------- CF ---------+
+                                phases (1.2 V, shifted to vddpix inside the cells)
+               clk 50 MHz, row_start --[sequencer]-- row_next, pix_rst to the row driver
 
 2. Pins
 =======
@@ -161,101 +177,51 @@ below. Without a row_start it waits in an idle state with only ota_rst high.
      - 32 to 41
      - Hold tracks, opens 200 ns after amp starts
 
-5. Characteristics
-==================
+5. Electrical characteristics
+=============================
 
-The figures below are from the CI run of ``signoff run
-signoff/channel.toml`` on the benches named, at the three corners of the
-specification and the temperatures and rails of each row. They are the
-worst over the corners, with the corner named. Every bench that holds the
-OTA core simulates its extracted netlist; the other cells are schematics.
-The OTA gain comes from the schematic subcells of the core. The noise is an
-estimate from .noise and the sampled kT/C of the netlist, at 85 C.
+The figures below come from ngspice at the three corners of the
+specification: tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 2.97 V, -40 C,
+worst-case passives) and ff_hot (1.32 V, 3.63 V, 85 C, best-case passives).
+Rows that run at other rails or temperatures take the worst of those runs
+in each corner's column. "Extracted core" means that the drawn OTA core was
+simulated from its extracted netlist while the other cells were simulated
+as schematics; the OTA's own gain and saturation rows read named devices
+and use its schematic subcells. The noise is an estimate from .noise and
+the sampled kT/C of the netlist's capacitors, because ngspice has no
+periodic noise analysis.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 38 14 16 12 20
+.. characteristics start
+.. characteristics end
 
-   * - Characteristic
-     - Limit
-     - Worst
-     - Unit
-     - Bench
-   * - Read error of three rows, share of the 0.8 V span
-     - 2
-     - 1.38 (ff_hot)
-     - %
-     - channel
-   * - Double-sampled gain error, 400 mV step, extracted core
-     - 2
-     - 0.83 (ff_hot)
-     - %
-     - channel
-   * - Settling to 0.1% after the amplify edge, extracted core
-     - 200
-     - 166.2 (ff_hot)
-     - ns
-     - settling
-   * - Same, core rail at 1.08 V (missed)
-     - 200
-     - 335.7 (ff_hot)
-     - ns
-     - settling
-   * - Differential loop phase margin, gain 2
-     - 60 min
-     - 93.9 (ff, -40 C)
-     - deg
-     - loop
-   * - Differential loop crossover, gain 2
-     - 8.5 min
-     - 10.5 (ss, 85 C)
-     - MHz
-     - loop
-   * - Common-mode loop phase margin
-     - 45 min
-     - 53.4 (ff, -40 C)
-     - deg
-     - cmloop
-   * - Output common mode 1 us after a 10 us rail ramp
-     - 20
-     - 14.4 (ss_cold)
-     - mV
-     - startup
-   * - Channel noise, column referred, 85 C
-     - 300
-     - 299 (ff_hot)
-     - uV
-     - noise
-   * - Channel power, tt
-     - 250
-     - 183
-     - uW
-     - channel
-   * - OTA DC gain, outputs at vcm plus and minus 0.2 V (missed)
-     - 60 min
-     - 58.4 (ss_cold)
-     - dB
-     - ota_op
-   * - Column at full scale
-     - 1.2 min
-     - 1.39 (ss_cold)
-     - V
-     - pixel_op
-   * - Column-to-column gain mismatch, 30 samples at tt
-     - 0.2
-     - 0.076
-     - %
-     - gain
-   * - Level shifter delay, pixel rail 2.97 and 3.63 V
-     - 5
-     - 1.86 (ff_hot)
-     - ns
-     - shifter
+6. Noise
+========
 
-The full list of rows, with every corner, is the results table of the
-README, which is copied from a whole sign-off run.
+The channel's noise is referred to the column line and excludes the
+photodiode's reset noise. It has three parts: the kT/C of the two samples
+on CS, the pixel's source follower and the column sink with the line
+between them, each sampled at the two sampling instants, and the OTA with
+its switches and the hold, whose sources reach the held output at the end
+of reset and at the opening of the hold. The transfers and weights are
+derived in the error budget of the channel, section 3. The figures below
+are from the noise bench at 85 C in the run named in section 5.
 
-6. Area and layout
+.. noise start
+.. noise end
+
+The largest single sources are the CF shorting switches of the network
+(M17 and M19), whose kT/C is left on the OTA's input nodes when ota_rst
+opens, the PMOS folding sources M8a and M8b, the NMOS input devices M2a and
+M2b, and the column sink's cascode M3. The spectra and the largest
+weighted contributions at typical are shown in section 10.
+
+7. Real-number model
+====================
+
+.. model start
+.. model end
+
+8. Area and layout
 ==================
 
 The OTA core is drawn in Magic by one script (``layout/ota_core.tcl``,
@@ -299,10 +265,61 @@ in the middle, and the coupling and reset-load capacitors at the right.
 
 .. image:: ota_core_layout.png
 
-7. Curves
-=========
+9. Limits of use
+================
 
-The whole-channel read at typical is shown below (schematic, bench
-channel, ``make channel``).
+The pixel's sg13_hv devices see up to 3.63 V at the top of the pixel rail
+range, 10% above the kit's stated 3.3 V maximum. A saturated photodiode
+puts the whole rail across the source follower, so this exposure cannot be
+designed out, and the lifetime at 3.63 V must be taken from the kit's
+reliability data before the rail is run there. The channel's own drivers
+add no higher stress: the HV PMOS gates swing between vddpix and vdd.
+
+No sg13_lv device sees more than 1.32 V between two terminals once a level
+has settled. In transient, at ff_hot, the inverters of the break-before-make
+logic and the level shifters' inputs overshoot the 1.32 V rail by up to
+30 mV when their input rises in 100 ps (row shifter_thin_oxide, missed).
+
+With the core rail at 1.08 V the OTA's PMOS stack has about 0.34 V above
+the high output at 85 C, so its cascode M7 runs in triode at ff_hot: the
+gain there falls to 50.9 dB and the settling of a dark read to 335.7 ns
+(rows ota_gain_supply, ota_saturation_supply and settling_low_supply,
+missed). At 1.08 V with typical or slow devices the channel settles within
+its 200 ns. Gain error and read error stay within their limits at every
+corner, because the feedback factor of 0.25 needs far less than 60 dB for
+2%.
+
+The first row after power-up is a dummy row: the sampling plates start
+discharged and the column sink's filtered mirror reaches 3% of its current
+only about 6 us after the rails at ss_cold. Rows are read from the second
+row on, as every bench of the channel does.
+
+10. Curves
+==========
+
+The whole-channel read at typical, extracted core (bench channel, ``make
+datasheet-images``). The green, orange and purple bands are the signal
+sample, the reset sample and the amplify phase; the dashed lines are twice
+each row's column step less the 0.4 V range shift.
 
 .. image:: channel_read.png
+
+The return ratio of the differential loop in the amplify phase at typical,
+extracted core (bench loop).
+
+.. image:: loop_bode.png
+
+The output noise densities at 85 C and typical process, before the
+weights of the sampling instants, and the largest weighted contributions
+(bench noise).
+
+.. image:: noise_spectrum.png
+
+The INL of the real-number model at typical (bench model).
+
+.. image:: model_inl.png
+
+The OTA amplifier's schematic, rendered from ``xschem/ota.sch`` by ``make
+schematic-image``.
+
+.. image:: ota_schematic.png

@@ -97,17 +97,33 @@ other cells of those benches are schematics.
 
 ## 2. Set-up and use
 
-The project needs the tools of its machine image: ngspice 45 with XSPICE
-and the Icarus d_cosim bridge, xschem, Icarus Verilog, Yosys, OpenROAD with
-its flow scripts, Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and
-`signoff`, the sign-off command that judges every row of the specification.
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF
-OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and its Icarus d_cosim bridge
+(ivlng), xschem 3.4, Icarus Verilog 13, Yosys, OpenROAD with its flow
+scripts in `FLOW_HOME`, Magic, Netgen, KLayout with its Python module, the
+IHP SG13G2 kit 0.3.0 with its ngspice models compiled, and `signoff`, the
+sign-off command that judges every row of the specification. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+means that every failing item is listed in `signoff/pending`. On a fresh
+machine that carries these tools, the steps below build and check the
+project.
+
+```sh
+export PDK_ROOT=/opt/pdk            # holds ihp-sg13g2/; the Makefile sets PDK itself
+python3 -m pip install pytest matplotlib scipy numpy klayout
+mkdir -p "$HOME/.xschem"            # xschem writes its state there
+make all                            # netlists, sequencer image, drawn OTA core
+make channel                        # whole-channel read at typical, about 6 minutes
+make check                          # the test command: pytest, then signoff run on each configuration
+```
 
 | Command | What it does |
 |---|---|
-| `make channel` | Builds the netlists and the sequencer, runs the whole-channel read at typical, prints its figures and writes `doc/channel_read.png` |
+| `make channel` | Builds the netlists and the sequencer, runs the whole-channel read at typical, prints its figures and writes `build/channel_read.png` |
 | `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
+| `make datasheet-images` | Remakes the datasheet's read, Bode and noise pictures in `doc/` from runs at typical |
+| `make layout`, `make layout-image` | Draws the OTA core into `build/layout/ota_core.gds` and renders `doc/ota_core_layout.png` |
+| `make schematic-image` | Renders `doc/ota_schematic.png` from `xschem/ota.sch`; needs xvfb-run |
+| `make crossings` | Runs each block's shortest bench at the six crossings of the ranges, about 10 minutes with `make -j10` |
 
 `.ci/run` installs the packages that it uses, builds everything from source
 and runs `make check`, then prints `signoff/pending`. On an 8-core machine
@@ -121,8 +137,7 @@ they did, the nine new netlists were compared with those of commit a1d1b74
 as sorted lines without comments, and every one was the same, device for
 device (pixel 3 lines, column_sink 19, level_shifter 10, cr_network 72, ota
 34, cmfb 114, ota_bias 17, ota_core 168, sample_hold 22). netgen also
-matched each cell uniquely. `make schematic-image` renders
-`doc/ota_schematic.png` from `xschem/ota.sch`; it needs xvfb-run.
+matched each cell uniquely.
 
 The benches that run the channel start from a power-up with the rails
 ramped in 100 ns. The whole-channel bench reads a dummy row at 5 us and its
@@ -133,11 +148,8 @@ runs in ngspice through d_cosim on Icarus, and every phase reaches the
 analog cells through kit standard cells and the channel's own level
 shifters.
 
-`make crossings` (about 10 minutes with `make -j10`) runs each block's
-shortest bench at the six crossings of the ranges in
-`signoff/crossings/crossings.toml`; the record is in `doc/crossings.rst`.
-`make layout` draws the OTA core into `build/layout/ota_core.gds`, and
-`make layout-image` renders `doc/ota_core_layout.png`.
+The crossings are set in `signoff/crossings/crossings.toml`, and their
+record is in `doc/crossings.rst`.
 
 ## 3. Layout of the repository
 
