@@ -242,6 +242,31 @@ rvcm     vcm_src  vcm 100
 """
 
 
+# Decks that start in reset with every switch closed find no operating
+# point at ff_hot, so they ramp the rails from zero (uic) and hold the reset
+# for POWER_UP before their first edge
+POWER_UP = 1.5e-6
+RAMP = 100e-9
+
+RAMPED_SUPPLIES = f"""vvdd     vdd_src  0  pwl(0 0 {RAMP:g} {{vdd}})
+rvdd     vdd_src  vdd 1
+vvddpix  vddpix   0  pwl(0 0 {RAMP:g} {{vddpix}})
+vvcm     vcm_src  0  pwl(0 0 {RAMP:g} {{vcm}})
+rvcm     vcm_src  vcm 100
+"""
+
+
+def falls_at(moment):
+    """A phase high from power-up that falls at moment after POWER_UP."""
+    edge = POWER_UP + moment
+    return f"pwl(0 0 {RAMP:g} {{vdd}} {edge:.6g} {{vdd}} {edge + 0.1e-9:.6g} 0)"
+
+
+def rises_at(moment):
+    edge = POWER_UP + moment
+    return f"pwl(0 0 {edge:.6g} 0 {edge + 0.1e-9:.6g} {{vdd}})"
+
+
 def summing_node_decks(header, netlist, channel_devices, core_devices):
     """Differential capacitance of one summing node in amplify, whole
     network and OTA core alone, outputs held and inputs driven; for the
@@ -313,7 +338,7 @@ def gain_table_deck(header, netlist, charges):
     other. The floating cascode gates keep the charge that the opening of
     ota_rst leaves on them, which sets the OTA's operating point in amplify.
     """
-    times = [STAIRCASE_START + index * STAIRCASE_STEP for index in range(len(charges))]
+    times = [POWER_UP + STAIRCASE_START + index * STAIRCASE_STEP for index in range(len(charges))]
     points = ["0 0"]
     for moment, charge in zip(times, charges):
         current = charge / STAIRCASE_PULSE
@@ -322,23 +347,20 @@ def gain_table_deck(header, netlist, charges):
     wave = " ".join(points)
     reads = []
     for index in range(len(charges) + 1):
-        moment = STAIRCASE_START + index * STAIRCASE_STEP - 1e-9
+        moment = POWER_UP + STAIRCASE_START + index * STAIRCASE_STEP - 1e-9
         reads += [f"meas tran out_{index} find vout at={moment:.6g}",
                   f"meas tran in_{index} find vin at={moment:.6g}"]
-    end = STAIRCASE_START + len(charges) * STAIRCASE_STEP
-    return (includes("OTA gain against differential output in amplify", header, netlist) + SUPPLIES
-            + phases({"ota_rst": "pwl(0 {vdd} 100n {vdd} 100.1n 0)",
-                      "samp_sig_top": "pwl(0 {vdd} 40n {vdd} 40.1n 0)",
-                      "samp_rst_top": "pwl(0 {vdd} 40n {vdd} 40.1n 0)",
-                      "samp_sig": "pwl(0 {vdd} 60n {vdd} 60.1n 0)",
-                      "samp_rst": "pwl(0 {vdd} 60n {vdd} 60.1n 0)",
-                      "hold_rst": "pwl(0 {vdd} 110n {vdd} 110.1n 0)",
-                      "amp": "pwl(0 0 140n 0 140.1n {vdd})",
-                      "hold_track": "pwl(0 0 140n 0 140.1n {vdd})"})
+    end = POWER_UP + STAIRCASE_START + len(charges) * STAIRCASE_STEP
+    return (includes("OTA gain against differential output in amplify", header, netlist) + RAMPED_SUPPLIES
+            + phases({"ota_rst": falls_at(100e-9),
+                      "samp_sig_top": falls_at(40e-9), "samp_rst_top": falls_at(40e-9),
+                      "samp_sig": falls_at(60e-9), "samp_rst": falls_at(60e-9),
+                      "hold_rst": falls_at(110e-9),
+                      "amp": rises_at(140e-9), "hold_track": rises_at(140e-9)})
             + "vcol col_src 0 {vddpix-1.3}\nrcol col_src line_far 5k\nxline line_far col 0 column_line\n" + CHANNEL
             + f"istep_p 0 xdut.inp pwl({wave})\nistep_n xdut.inn 0 pwl({wave})\n"
             + f".control\nset num_threads=1\nsave v(xdut.inp) v(xdut.inn) v(xdut.outp) v(xdut.outn)\n"
-            + f"tran 0.5n {end:.6g}\nlet vout = v(xdut.outp) - v(xdut.outn)\nlet vin = v(xdut.inp) - v(xdut.inn)\n"
+            + f"tran 0.5n {end:.6g} uic\nlet vout = v(xdut.outp) - v(xdut.outn)\nlet vin = v(xdut.inp) - v(xdut.inn)\n"
             + "\n".join(reads) + "\n.endc\n.end\n")
 
 
@@ -372,18 +394,18 @@ def top_injection_deck(header, netlist, levels):
     steps = []
     for index, level in enumerate(levels):
         steps += [f"alter vcol dc = {level:.6g}",
-                  "tran 20p 60n",
+                  f"tran 20p {POWER_UP + 60e-9:.6g} uic",
                   "let across_p = v(xdut.xnetwork.top_p) - v(xdut.xnetwork.bot_p)",
                   "let across_n = v(xdut.xnetwork.top_n) - v(xdut.xnetwork.bot_n)",
-                  f"meas tran before_p_{index} find across_p at=15n",
-                  f"meas tran after_p_{index} find across_p at=38n",
-                  f"meas tran before_n_{index} find across_n at=15n",
-                  f"meas tran after_n_{index} find across_n at=38n",
-                  f"meas tran column_{index} find v(col) at=15n"]
-    first = "pwl(0 {vdd} 20n {vdd} 20.1n 0)"
-    second = "pwl(0 {vdd} 40n {vdd} 40.1n 0)"
-    return (includes("top-plate switch charge", header, netlist) + SUPPLIES
-            + phases({"ota_rst": "{vdd}", "samp_sig_top": first, "samp_rst_top": first,
+                  f"meas tran before_p_{index} find across_p at={POWER_UP + 15e-9:.6g}",
+                  f"meas tran after_p_{index} find across_p at={POWER_UP + 38e-9:.6g}",
+                  f"meas tran before_n_{index} find across_n at={POWER_UP + 15e-9:.6g}",
+                  f"meas tran after_n_{index} find across_n at={POWER_UP + 38e-9:.6g}",
+                  f"meas tran column_{index} find v(col) at={POWER_UP + 15e-9:.6g}"]
+    first = falls_at(20e-9)
+    second = falls_at(40e-9)
+    return (includes("top-plate switch charge", header, netlist) + RAMPED_SUPPLIES
+            + phases({"ota_rst": falls_at(1.0), "samp_sig_top": first, "samp_rst_top": first,
                       "samp_sig": second, "samp_rst": second})
             + "vcol col_src 0 {vddpix-1.3}\nrcol col_src line_far 5k\nxline line_far col 0 column_line\n"
             + CHANNEL + ".control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc\n.end\n")
