@@ -218,6 +218,43 @@ weighted contributions at typical are shown in section 10.
 7. Real-number model
 ====================
 
+``model/channel_model.sv`` is a SystemVerilog real-number model of the
+channel, driven by the sequencer's phases and a real column voltage. It
+reads as its equations:
+
+- Sampling: at the falling edge of each _top phase the top plate keeps
+  CS (vcm - col) plus the switch charge q0 + q1 col.
+- Reset: each OTA input is tied to the opposite output, so the reset output
+  solves out + vin(out) = 0, with vin(out) the offset plus the integral of
+  1/A(out); the summing node keeps the charge that this leaves on CF, COS
+  and the OTA's input capacitance.
+- Amplify: the output solves the charge balance of the summing node,
+  (CF + Cfeed - Ccross) out + Ctot vin(out) + COS vcm = Q, by Newton's
+  method, with A(out) the gain table of the OTA against its differential
+  output, so the finite gain depends on the swing.
+- Settling: slewing at the core's current over its load while the linear
+  step would ask for more, then the step response of a two-pole loop with
+  the measured crossover and phase margin.
+- Hold: the output is tracked and, when hold_track falls, held with the
+  switch charge q0 + q1 v + q2 v^2 of each side over the hold capacitor.
+
+Each parameter comes from a block simulation at the same corner in the same
+run of the bench model (``readout/model_bench.py``), on the netlists that
+sign-off gives it, the extracted OTA core among them: CS, CF, COS and the
+hold capacitor from the netlist's capacitors (both sides read, the
+harmonic mean of the two CF), the OTA's input capacitance and its couplings
+to the outputs from an .ac run of the core, the parasitic capacitance of
+the summing node from an .ac run of the network, the gain table from a
+staircase of charge steps through the amplify network released from reset
+(21 outputs from -0.5 to +0.5 V), crossover and margin from the loop
+network (benches/loop.sp), the slew rate from the core's supply current,
+and the switch charges from transient runs of the top-plate switches at two
+column levels and of the hold switch at five output levels. The bench then
+runs one transistor read of a dark and a 400 mV row itself, which none of
+the parameters is taken from, and compares the two gains
+(row model_agreement). The INL is taken over 23 model reads with column
+steps from 0 to 440 mV (row inl).
+
 .. model start
 .. model end
 

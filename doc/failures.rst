@@ -368,3 +368,25 @@ M7b at 74 uV each, and the noise row is the specification's. The divider
 is a ratio of vdd - vcm, so it cannot give M7 more room at 1.08 V without
 taking it from M8 at 1.32 V. The drawn core keeps the 16.8 um divider, and
 the row settling_low_supply stays listed with these figures.
+
+34. Model bench reset with every switch closed
+==============================================
+
+The model bench first started its staircase and top-plate runs from an
+operating point with ota_rst and every sampling switch closed. At ff_hot
+ngspice found no operating point for that state, so the bench stopped
+before the model ran. The runs now ramp the rails from zero with uic and
+hold the reset for 1.5 us before their first edge, as the channel does at
+power-up.
+
+35. Feedback capacitance read from one side
+===========================================
+
+The model bench first read CS, CF and COS from the plus side of the network
+only. A slip on the minus side alone (a feedback unit drawn at the size of
+COS, the planted fault feedback_unit_slip) would then move the transistor
+gain by about 8 % and leave the model's gain where it was, so the model
+would have disagreed with the circuit instead of following it. The bench
+now reads both sides and gives the model the mean CS and the harmonic mean
+of the two CF, which is what the mean of the two sides' CS/CF comes to
+while the two CS are equal.

@@ -6,7 +6,7 @@ SIM_DIR := $(BUILD)/signoff
 
 .PHONY: datasheet-images
 
-# Each picture is remade from its own run; the runs take about 15 minutes
+# Each picture is remade from its own run; the runs take about 20 minutes
 # in all, most of it the whole-channel read
 datasheet-images: doc/channel_read.png doc/loop_bode.png doc/noise_spectrum.png
 
@@ -22,3 +22,12 @@ doc/loop_bode.png: netlists layout readout/loop_post.py
 doc/noise_spectrum.png: netlists layout readout/noise_plot.py
 	signoff sim signoff/channel.toml noise --corner tt
 	python3 -m readout.noise_plot $(SIM_DIR)/channel.sim.noise/spec/noise/tt_temp_85 $@
+
+# INL of the model at typical, from the model bench (parameters from block
+# runs with the extracted core)
+datasheet-images: doc/model_inl.png
+
+doc/model_inl.png: netlists rtl layout readout/model_bench.py readout/model_plot.py model/channel_model.sv
+	signoff sim signoff/channel.toml model --corner tt
+	python3 -m readout.model_plot $(SIM_DIR)/channel.sim.model/spec/model/tt/model_inl.csv $@ \
+	    --title "Channel model at typical, INL from the end-point line"

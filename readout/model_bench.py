@@ -199,20 +199,36 @@ def parameter_text(parameters, table):
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
 
 
-def simulate(folder, name, text, needed=()):
+def start(folder, name, text):
+    """ngspice on a deck, in the background, on one thread; its output goes
+    to NAME.log."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"}, timeout=3600)
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    failed = FAILED.search(done.stdout + done.stderr)
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {deck.name} ({done.returncode}): "
+    with open(log, "w") as handle:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+
+
+def finish(folder, name, process, needed=()):
+    try:
+        returncode = process.wait(timeout=3600)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise
+    log = folder / f"{name}.log"
+    text = log.read_text()
+    failed = FAILED.search(text)
+    if returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {name}.sp ({returncode}): "
                          f"{failed.group(0).strip() if failed else 'no message'}; see {log}")
     found = runlog.values(log)
     runlog.require(found, list(needed), log.name)
     return found
+
+
+def simulate(folder, name, text, needed=()):
+    return finish(folder, name, start(folder, name, text), needed)
 
 
 def includes(title, header, netlist, cells=False):
@@ -390,11 +406,13 @@ def phases(levels):
 
 
 def top_injection_deck(header, netlist, levels):
-    """Both top-plate switches open 20 ns before their column switches, in reset."""
+    """Both top-plate switches open 20 ns before their column switches, in
+    reset. The step is at most 0.2 ns; the time step control refines it at
+    the 0.1 ns edges."""
     steps = []
     for index, level in enumerate(levels):
         steps += [f"alter vcol dc = {level:.6g}",
-                  f"tran 20p {POWER_UP + 60e-9:.6g} uic",
+                  f"tran 0.2n {POWER_UP + 60e-9:.6g} uic",
                   "let across_p = v(xdut.xnetwork.top_p) - v(xdut.xnetwork.bot_p)",
                   "let across_n = v(xdut.xnetwork.top_n) - v(xdut.xnetwork.bot_n)",
                   f"meas tran before_p_{index} find across_p at={POWER_UP + 15e-9:.6g}",
@@ -408,7 +426,9 @@ def top_injection_deck(header, netlist, levels):
             + phases({"ota_rst": falls_at(1.0), "samp_sig_top": first, "samp_rst_top": first,
                       "samp_sig": second, "samp_rst": second})
             + "vcol col_src 0 {vddpix-1.3}\nrcol col_src line_far 5k\nxline line_far col 0 column_line\n"
-            + CHANNEL + ".control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc\n.end\n")
+            + CHANNEL + ".control\nset num_threads=1\n"
+            + "save v(col) v(xdut.xnetwork.top_p) v(xdut.xnetwork.bot_p) v(xdut.xnetwork.top_n) v(xdut.xnetwork.bot_n)\n"
+            + "\n".join(steps) + "\n.endc\n.end\n")
 
 
 def hold_injection_deck(header, netlist, channel_devices):
@@ -510,14 +530,23 @@ def model_parameters(folder, header, netlist):
     loop_devices = netlist_devices("xcore inp inn outp_core outn_core vcm ota_rst vdd 0 ota_core", netlist)
 
     # Netlist capacitors; the extracted core adds its own couplings
+    # Each side is read. The differential output is the mean of the two
+    # sides' CS/CF, so the one-sided model takes the mean CS and the
+    # harmonic mean CF (exact while the two CS are equal); COS and the hold
+    # capacitor are means.
     capacitors = Capacitors(folder)
-    cs = capacitors.between(channel_devices, "xdut.xnetwork.top_p", "xdut.xnetwork.bot_p")
-    cf = sum(capacitors.value(device) for device, other in hierarchy.capacitors_at("xdut.inp", channel_devices)
-             if other == "xdut.outn" and device.path.startswith("xdut.xnetwork."))
-    cos = capacitors.between(channel_devices, "xdut.inp", "xdut.xnetwork.cos_p")
-    hold_c = capacitors.between(channel_devices, "hold_p", "0")
-    if not cf > 0:
-        raise BenchError("cr_network holds no feedback capacitor")
+    cs_sides = [capacitors.between(channel_devices, f"xdut.xnetwork.top_{side}", f"xdut.xnetwork.bot_{side}")
+                for side in "pn"]
+    cf_sides = [sum(capacitors.value(device) for device, other in hierarchy.capacitors_at(summing, channel_devices)
+                    if other == output and device.path.startswith("xdut.xnetwork."))
+                for summing, output in (("xdut.inp", "xdut.outn"), ("xdut.inn", "xdut.outp"))]
+    if not all(value > 0 for value in cf_sides):
+        raise BenchError("cr_network holds no feedback capacitor on a side")
+    cs = sum(cs_sides) / 2
+    cf = 2 / sum(1 / value for value in cf_sides)
+    cos = sum(capacitors.between(channel_devices, f"xdut.{summing}", f"xdut.xnetwork.cos_{side}")
+              for summing, side in (("inp", "p"), ("inn", "n"))) / 2
+    hold_c = sum(capacitors.between(channel_devices, f"hold_{side}", "0") for side in "pn") / 2
 
     # Summing node and OTA input in amplify; the core's couplings to the
     # outputs are part of its input capacitance with the outputs held
@@ -580,7 +609,7 @@ def model_parameters(folder, header, netlist):
         "ota_offset": offset, "crossover_hz": crossover_hz, "phase_margin_deg": margin_deg, "slew_v_per_s": slew,
         "top_q0": top_q0, "top_q1": top_q1, "hold_q0": hold_q0, "hold_q1": hold_q1, "hold_q2": hold_q2,
     }
-    record = {"c_node": c_node, "supply_a": supply,
+    record = {"cf_p": cf_sides[0], "cf_n": cf_sides[1], "c_node": c_node, "supply_a": supply,
               "crossover_high_hz": swing[0][1], "crossover_low_hz": swing[1][1],
               "margin_high_deg": swing[0][0], "margin_low_deg": swing[1][0]}
     return parameters, sorted(table), record
@@ -631,13 +660,20 @@ def main(argv=None):
             if not path.exists():
                 raise BenchError(f"missing {path}")
 
-        parameters, table, record = model_parameters(folder, header, netlist)
+        # The transistor read runs beside the block runs; it shares nothing
+        # with them
+        read = start(folder, "read", read_deck(header, netlist))
+        try:
+            parameters, table, record = model_parameters(folder, header, netlist)
+        except BaseException:
+            read.kill()
+            raise
         parameter_file = folder / "model_params.txt"
         parameter_file.write_text(parameter_text(parameters, table))
 
         # Transistor read
         names = ["col_sig_dark", "col_rst_dark", "col_sig_full", "col_rst_full", "out_dark", "out_full"]
-        found = simulate(folder, "read", read_deck(header, netlist), names)
+        found = finish(folder, "read", read, names)
         dark = (found["col_sig_dark"], found["col_rst_dark"])
         full = (found["col_sig_full"], found["col_rst_full"])
         transistor_gain = measure.gain_from_reads(dark[1] - dark[0], found["out_dark"],

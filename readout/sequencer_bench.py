@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # sequencer_bench.py  Icarus benches of the sequencer
 # ---------------------------------------------------------------------------
-"""Build and run the sequencer testbenches in Icarus.
+"""Build and run the sequencer testbenches in Icarus; the self-checking
+bench runs the sequencer with the real-number channel model.
 
 Usage: python3 -m readout.sequencer_bench [FOLDER]
 
@@ -19,11 +20,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "sequencer.sv"
+MODEL = ROOT / "model" / "channel_model.sv"
 
-# bench, its figure
+# bench, its figure, the sources it runs with besides the design
 BENCHES = [
-    ("sequencer_tb",       "failures"),
-    ("sequencer_reset_tb", "unknown_outputs"),
+    ("sequencer_tb",       "failures",        [MODEL]),
+    ("sequencer_reset_tb", "unknown_outputs", []),
 ]
 
 
@@ -38,11 +40,14 @@ def tool(name):
     return path
 
 
-def run_bench(name, figure, folder):
+def run_bench(name, figure, sources, folder):
     image = folder / name
+    for source in sources:
+        if not source.exists():
+            raise BenchError(f"missing {source}")
     build = subprocess.run(
         [tool("iverilog"), "-g2012", "-Wall", "-o", str(image),
-         str(DESIGN), str(ROOT / "tb" / f"{name}.sv")],
+         str(DESIGN)] + [str(source) for source in sources] + [str(ROOT / "tb" / f"{name}.sv")],
         capture_output=True, text=True)
     (folder / f"{name}.build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
@@ -79,8 +84,8 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        for name, figure in BENCHES:
-            print(f"{figure} = {run_bench(name, figure, folder)}")
+        for name, figure, sources in BENCHES:
+            print(f"{figure} = {run_bench(name, figure, sources, folder)}")
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

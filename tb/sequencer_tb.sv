@@ -1,6 +1,10 @@
 // ---------------------------------------------------------------------------
-// sequencer_tb.sv  self-checking testbench of the row sequencer
+// sequencer_tb.sv  self-checking testbench of the row sequencer, run with
+//                  the real-number channel model on its phases
 // ---------------------------------------------------------------------------
+// Checks the phases against the row table at every falling edge, their
+// order and non-overlap just after every rising edge, and each held output
+// of the model against twice the column step less the range shift.
 `timescale 1ns / 1ps
 
 module sequencer_tb;
@@ -10,6 +14,21 @@ module sequencer_tb;
     localparam int  IDLE       = -1;
     localparam int  PHASES     = 10;
     localparam int  MIN_CHECKS = 1000;
+
+    // Column and its expected reads. The reset level is the column's dark
+    // level at vddpix 3.3 V; each row's step is 50 mV times the row number
+    // modulo 9, so the steps run from 0 to the 400 mV full scale.
+    localparam real COL_RESET   = 2.0;
+    localparam real STEP_UNIT   = 0.05;
+    localparam int  STEP_KINDS  = 9;
+    localparam real GAIN        = 2.0;     // CS over CF
+    localparam real RANGE_SHIFT = 0.4;     // 2 COS/CF vcm, the output at a dark row
+    localparam real FULL_SCALE  = 0.8;     // differential output span, V
+    // The model's tolerance: the channel's gain error limit of 2 % of the
+    // output span
+    localparam real TOLERANCE   = 0.02 * FULL_SCALE;
+    localparam int  HOLD_END    = 42;      // position of the edge at which hold_track falls
+    localparam int  MIN_READS   = 12;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -27,6 +46,17 @@ module sequencer_tb;
 
     assign phases = {ota_rst, samp_sig_top, samp_sig, pix_rst, samp_rst_top,
                      samp_rst, row_next, hold_rst, amp, hold_track};
+
+    real col = COL_RESET;
+    real vcm = 0.55;
+    real hold_p, hold_n;
+
+    // Defaults of the model: the drawn capacitors (CS four units, CF two,
+    // COS for a 0.4 V shift) and an OTA gain of 1000
+    channel_model model (
+        .ota_rst, .samp_sig_top, .samp_sig, .samp_rst_top, .samp_rst,
+        .amp, .hold_track, .hold_rst, .col, .vcm, .hold_p, .hold_n
+    );
 
     function automatic string phase_name(int index);
         case (index)
@@ -102,6 +132,26 @@ module sequencer_tb;
     always @(negedge rst_n) row_seen = 1'b0;
 
     // ------------------------------------------------------------------------
+    // Column stimulus
+    // ------------------------------------------------------------------------
+    // The column falls by the row's step when the row starts, as a pixel
+    // that has integrated, and returns to its reset level when the pixel is
+    // reset.
+
+    int  row_number = 0;
+    real step       = 0.0;
+
+    always @(posedge clk) begin
+        if (rst_n && row_start) begin
+            step = STEP_UNIT * (row_number % STEP_KINDS);
+            row_number++;
+            col = COL_RESET - step;
+        end
+    end
+
+    always @(posedge pix_rst) col = COL_RESET;
+
+    // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
 
@@ -120,6 +170,80 @@ module sequencer_tb;
     endtask
 
     always @(negedge clk) compare("mid-cycle");
+
+    // Order and non-overlap, 1 ns after every rising edge: phases that
+    // short a node to two levels are never high together, and each pair
+    // that must break in order has done so.
+    logic [PHASES-1:0] last_phases;
+    int  order_checks = 0;
+    int  reads        = 0;
+    real worst_error  = 0.0;
+
+    task automatic forbid(bit both, string what);
+        if (both) begin
+            failures++;
+            $display("%0t ns: %s", $realtime, what);
+        end
+    endtask
+
+    always @(posedge clk) begin
+        last_phases = phases;
+        #1;
+        order_checks++;
+        forbid(ota_rst && amp,              "ota_rst and amp overlap");
+        forbid(samp_sig && samp_rst,        "samp_sig and samp_rst overlap");
+        forbid(samp_sig_top && samp_rst_top,"samp_sig_top and samp_rst_top overlap");
+        forbid(amp && (samp_sig || samp_rst || samp_sig_top || samp_rst_top),
+                                            "amp overlaps a sampling phase");
+        forbid(hold_track && hold_rst,      "hold_track and hold_rst overlap");
+        forbid(hold_track && !amp,          "hold_track is high outside amp");
+        forbid(pix_rst && (samp_sig || samp_sig_top),
+                                            "pix_rst overlaps the signal sample");
+        forbid(pix_rst && !samp_rst_top,    "pix_rst is high outside the reset sample");
+        // bottom-plate order: each top switch opens no later than its column switch
+        forbid(samp_sig_top && !samp_sig,   "samp_sig_top is high without samp_sig");
+        forbid(samp_rst_top && !samp_rst,   "samp_rst_top is high without samp_rst");
+        // A row_start restarts the count at any cycle and drops a sample in
+        // progress, both switches on one edge; that sample is taken again
+        // in the new row, so the order is checked on every other edge.
+        forbid(position_now() != 0 && !samp_sig && last_phases[7] && last_phases[8],
+                                            "samp_sig_top and samp_sig opened on the same edge");
+        forbid(position_now() != 0 && !samp_rst && last_phases[4] && last_phases[5],
+                                            "samp_rst_top and samp_rst opened on the same edge");
+        // a sampling switch closes only on an edge after the other sample's switch has opened
+        forbid(samp_sig && !last_phases[7] && last_phases[4],
+                                            "samp_sig closed on the edge that samp_rst opened");
+        forbid(samp_rst && !last_phases[4] && last_phases[7],
+                                            "samp_rst closed on the edge that samp_sig opened");
+        // amplify starts only after reset has opened, and the hold opens before amplify ends
+        // (bits: 9 ota_rst, 8 samp_sig_top, 7 samp_sig, 5 samp_rst_top, 4 samp_rst, 1 amp)
+        forbid(amp && !last_phases[1] && last_phases[9], "amp rose on the edge that ota_rst fell");
+        forbid(!amp && last_phases[1] && hold_track, "amp fell before hold_track");
+    end
+
+    // ------------------------------------------------------------------------
+    // Held outputs
+    // ------------------------------------------------------------------------
+    // One clock after hold_track falls the model's held output must be
+    // twice the row's step less the range shift. Only a row that reaches
+    // that edge is read; its samples all fall inside it.
+
+
+    always @(negedge clk) begin : held_output
+        real want, error;
+        if (position_now() == HOLD_END + 1) begin
+            want  = GAIN * step - RANGE_SHIFT;
+            error = (hold_p - hold_n) - want;
+            reads++;
+            if ((error < 0.0 ? -error : error) > worst_error)
+                worst_error = error < 0.0 ? -error : error;
+            if (error > TOLERANCE || error < -TOLERANCE) begin
+                failures++;
+                $display("%0t ns: held output %.4f V for a %.3f V step, expected %.4f V",
+                         $realtime, hold_p - hold_n, step, want);
+            end
+        end
+    end
 
     // Phases may move only on a rising clock edge, or when rst_n falls.
     always @(phases) begin
@@ -194,12 +318,16 @@ module sequencer_tb;
         rows(3, ROW_CYCLES);
         idle(80);
 
-        if (checks < MIN_CHECKS || rows_ended < 8) begin
+        if (checks < MIN_CHECKS || rows_ended < 8 || reads < MIN_READS) begin
             failures++;
-            $display("coverage short: %0d checks, %0d complete rows", checks, rows_ended);
+            $display("coverage short: %0d checks, %0d complete rows, %0d reads",
+                     checks, rows_ended, reads);
         end
         $display("checks = %0d", checks);
+        $display("order_checks = %0d", order_checks);
         $display("rows = %0d", rows_ended);
+        $display("reads = %0d", reads);
+        $display("worst_read_error_mv = %.3f", 1000.0 * worst_error);
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "sequencer_tb: %0d failures", failures);

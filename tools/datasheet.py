@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 """Write the electrical characteristics of doc/datasheet.rst from the
 values.csv that `signoff run` leaves in build/signoff/channel/spec/, between
-the characteristics markers, with the run named above the table."""
+the characteristics markers, and the noise and model tables from the
+command logs of the benches noise and model in the same run folder, each
+with the run named above it."""
 
 import argparse
 import csv
@@ -17,6 +19,31 @@ from pathlib import Path
 ROOT = Path(os.path.abspath(__file__)).parent.parent
 START, END = ".. characteristics start", ".. characteristics end"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+RUNS = ROOT / "build" / "signoff" / "channel" / "spec"
+
+# Figures of the noise bench at 85 C, and of the model bench, by corner
+NOISE = [
+    ("ktc_uv",              "kT/C of the two samples on CS"),
+    ("pixel_uv",            "Pixel, column line and sink, two samples"),
+    ("amplifier_uv",        "OTA, network switches and hold, reset and hold instants"),
+    ("noise_uv",            "Total (row noise, at most 300)"),
+]
+MODEL = [
+    ("cs", "CS, F"),
+    ("cf", "CF, F"),
+    ("cos", "COS, F"),
+    ("c_ota", "OTA input capacitance, F"),
+    ("hold_c", "Hold capacitor, F"),
+    ("table_gain_10", "OTA gain at zero output"),
+    ("crossover_hz", "Loop crossover, Hz"),
+    ("phase_margin_deg", "Loop phase margin, deg"),
+    ("slew_v_per_s", "Slew rate, V/s"),
+    ("transistor_gain", "Gain, transistor read"),
+    ("model_gain", "Gain, model"),
+    ("gain_diff_pct", "Model against transistor gain, % (row model_agreement, at most 0.3)"),
+    ("inl_pct", "INL of the model, % of full scale (row inl, at most 0.1)"),
+]
+LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # Rows of the datasheet in order, with what the figure was simulated on
 ROWS = [
@@ -112,6 +139,46 @@ def table(values_path, run):
     return "\n".join(lines)
 
 
+def bench_figures(bench, folder_name):
+    """{corner: {name: value}} from each corner's command.log of a bench."""
+    found = {}
+    for corner in CORNERS:
+        log = RUNS / bench / folder_name.format(corner=corner) / "command.log"
+        if not log.is_file():
+            raise ValueError(f"{log} is missing")
+        figures = {}
+        for line in log.read_text().splitlines():
+            match = LINE.match(line.strip())
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+        found[corner] = figures
+    return found
+
+
+def figure_table(run, bench, figures, rows, widths):
+    lines = [f"The table below was written by tools/datasheet.py from the command logs of the bench {bench} "
+             f"in {run}.", "", ".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", "",
+             "   * - Figure"] + [f"     - {corner}" for corner in CORNERS]
+    for name, label in rows:
+        cells = []
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                raise ValueError(f"the bench {bench} printed no {name} at {corner}")
+            cells.append(number(figures[corner][name]))
+        lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(lines)
+
+
+def replace_block(text, start, end, body):
+    if start not in text or end not in text:
+        raise ValueError(f"doc/datasheet.rst has no markers {start!r} and {end!r}")
+    block = f"{start}\n\n{body}\n\n{end}"
+    return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: block, text, flags=re.S)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="words that name the run, for the datasheet")
@@ -126,11 +193,19 @@ def main(argv=None):
         print("datasheet: doc/datasheet.rst has no characteristics markers", file=sys.stderr)
         return 1
     try:
-        block = f"{START}\n\n{table(values_path, options.run)}\n\n{END}"
-    except (KeyError, ValueError) as error:
+        text = replace_block(text, START, END, table(values_path, options.run))
+        noise = bench_figures("noise", "{corner}_temp_85")
+        text = replace_block(text, ".. noise start", ".. noise end",
+                             figure_table(options.run, "noise at 85 C (uV rms, referred to the column)", noise,
+                                          NOISE, "52 16 16 16"))
+        model = bench_figures("model", "{corner}")
+        text = replace_block(text, ".. model start", ".. model end",
+                             figure_table(options.run, "model", model, MODEL,
+                                          "52 16 16 16"))
+    except (KeyError, ValueError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    sheet.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S))
+    sheet.write_text(text)
     return 0
 
 

@@ -32,7 +32,9 @@ channel above them). Sign-off calls a row met on the schematic whenever a
 bench holds any schematic cell, so rows that hold the extracted core say so
 too. The benches ota_op, equations and cmloop build the OTA core from the
 schematics of its subcells instead, because they read named devices or cut
-a loop inside the core. The real-number model is not built yet. The noise
+a loop inside the core. The real-number model (`model/channel_model.sv`)
+takes its parameters from block runs at each corner, the extracted core
+among them, and is compared with a transistor read by the bench model. The noise
 figure is an estimate from .noise and the sampled kT/C of the netlist's
 capacitors, because ngspice has no periodic noise analysis. Items that miss
 are listed, with their reasons, in `signoff/pending`. The drawn core is
@@ -88,9 +90,13 @@ The table below was copied by tools/results.py from the table that the CI run (.
 <!-- results end -->
 
 The sequencer rows come from Icarus and the OpenROAD flow, not from ngspice.
-The row of the self-checking sequencer bench is met against the bench's own
-reference of the row table; the bench does not run around the channel model
-yet, which is listed in `signoff/pending`. Every row whose bench holds the
+The self-checking sequencer bench runs the sequencer with the real-number
+model on its phases: it checks the phases against the row table at every
+falling edge, their order and non-overlap after every rising edge, and each
+of 13 held outputs against twice the column step less the 0.4 V range shift,
+within 16 mV (the 2 % gain error limit of the 0.8 V output span). It runs
+the model with its defaults (the drawn capacitor ratios and an OTA gain of
+1000), since benches share no results. Every row whose bench holds the
 OTA core, gain error and settling among them, simulates its extracted
 netlist, although the table says "on the schematic" for them because the
 other cells of those benches are schematics.
@@ -112,7 +118,7 @@ export PDK_ROOT=/opt/pdk            # holds ihp-sg13g2/; the Makefile sets PDK i
 python3 -m pip install pytest matplotlib scipy numpy klayout
 mkdir -p "$HOME/.xschem"            # xschem writes its state there
 make all                            # netlists, sequencer image, drawn OTA core
-make channel                        # whole-channel read at typical, about 6 minutes
+make channel                        # whole-channel read at typical, about 19 minutes
 make check                          # the test command: pytest, then signoff run on each configuration
 ```
 
