@@ -116,9 +116,13 @@ def test_main_folder_from_environment(tmp_path, monkeypatch, capsys):
 
 def test_main_writes_plot(tmp_path):
     write_log(tmp_path, found_from((-0.390, 0.410, 0.010)))
-    time = np.linspace(0, 3e-6, 31)
+    # column, held output, outputs, then the signal-sample, reset-sample,
+    # amplify and track phases, each after its time column
+    time = np.linspace(0, 8e-6, 81)
+    pulse = lambda start: 1.2 * ((time % 1e-6 >= start) & (time % 1e-6 < start + 0.2e-6))
     columns = [time, 0.9 - 0.1 * time / 3e-6, time, 0.2 + 0 * time,
-               time, 0.7 + 0 * time, time, 0.5 + 0 * time]
+               time, 0.7 + 0 * time, time, 0.5 + 0 * time,
+               time, pulse(0.0), time, pulse(0.3), time, pulse(0.6), time, pulse(0.6)]
     np.savetxt(tmp_path / "read.txt", np.column_stack(columns))
     target = tmp_path / "read.png"
     assert channel_post.main(["--folder", str(tmp_path), "--plot", str(target)]) == 0
