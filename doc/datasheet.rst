@@ -184,7 +184,8 @@ The figures below come from ngspice at the three corners of the
 specification: tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 2.97 V, -40 C,
 worst-case passives) and ff_hot (1.32 V, 3.63 V, 85 C, best-case passives).
 Rows that run at other rails or temperatures take the worst of those runs
-in each corner's column. "Extracted core" means that the drawn OTA core was
+in each corner's column, and the Worst column is the worst of the three
+corners. "Extracted core" means that the drawn OTA core was
 simulated from its extracted netlist while the other cells were simulated
 as schematics; the OTA's own gain and saturation rows read named devices
 and use its schematic subcells. The noise is an estimate from .noise and
@@ -192,6 +193,222 @@ the sampled kT/C of the netlist's capacitors, because ngspice has no
 periodic noise analysis.
 
 .. characteristics start
+
+The table below was written by tools/datasheet.py from the figures that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c left in build/signoff/channel/spec/values.csv. Each corner's column is the worst over the temperatures and rails that the row runs at that corner. A row marked missed is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 9 9 9 9 6 18
+
+   * - Characteristic
+     - Limit
+     - Typical (tt)
+     - ss_cold
+     - ff_hot
+     - Worst
+     - Unit
+     - Simulated on
+   * - Whole channel reads three rows
+     - at most 2
+     - 1.112
+     - 0.9352
+     - 1.387
+     - 1.387
+     - %
+     - extracted core
+   * - Double-sampled gain error, 400 mV column step
+     - at most 2
+     - 0.6186
+     - 0.6156
+     - 0.8409
+     - 0.8409
+     - %
+     - extracted core
+   * - Settling to 0.1 % of the final output after the amplify edge
+     - at most 200
+     - 150.9
+     - 137.1
+     - 166.2
+     - 166.2
+     - ns
+     - extracted core
+   * - Settling to 0.1 % after the amplify edge with the core rail at 1.08 V (missed)
+     - at most 200
+     - 167.8
+     - 137.1
+     - 335.7
+     - 335.7
+     - ns
+     - extracted core
+   * - Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C
+     - at least 60
+     - 95.5
+     - 97.45
+     - 93.89
+     - 93.89
+     - deg
+     - extracted core
+   * - Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C
+     - at least 8.5
+     - 12.99
+     - 10.54
+     - 15.68
+     - 10.54
+     - MHz
+     - extracted core
+   * - Differential loop phase margin in the reset configuration, -40 and 85 C
+     - at least 45
+     - 104.3
+     - 109.2
+     - 100.5
+     - 100.5
+     - deg
+     - extracted core
+   * - Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C
+     - at least 45
+     - 57.24
+     - 63.54
+     - 53.44
+     - 53.44
+     - deg
+     - extracted core
+   * - Common-mode loop phase margin in the reset configuration, -40 and 85 C
+     - at least 45
+     - 72.12
+     - 79.17
+     - 66.81
+     - 66.81
+     - deg
+     - extracted core
+   * - Output common mode 1 us after a 10 us rail ramp
+     - at most 20
+     - 1.963
+     - 14.39
+     - 8.475
+     - 14.39
+     - mV
+     - extracted core
+   * - Column-referred noise at 85 C, .noise plus sampled kT/C
+     - at most 300
+     - 286.8
+     - 243.9
+     - 299
+     - 299
+     - uV
+     - extracted core
+   * - Power from both rails
+     - at most 250
+     - 183.2
+     - 
+     - 
+     - 183.2
+     - uW
+     - extracted core
+   * - Model gain against transistor gain
+     - at most 0.3
+     - 0.06001
+     - 0.06252
+     - 0.06305
+     - 0.06305
+     - %
+     - model and extracted core
+   * - INL over full swing, share of full scale
+     - at most 0.1
+     - 0.01774
+     - 0.01973
+     - 0.05729
+     - 0.05729
+     - %
+     - model
+   * - Column-to-column gain mismatch, sigma over mean
+     - at most 0.002
+     - 0.0006373
+     - 
+     - 
+     - 0.0006373
+     - ratio
+     - schematic
+   * - OTA differential DC gain, outputs at vcm plus and minus 0.2 V (missed)
+     - at least 60
+     - 59.56
+     - 58.4
+     - 58.9
+     - 58.4
+     - dB
+     - schematic
+   * - Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V (missed)
+     - at least 50
+     - 55.71
+     - 28.75
+     - 16.68
+     - 16.68
+     - mV
+     - schematic
+   * - OTA differential DC gain, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V (missed)
+     - at least 60
+     - 55.49
+     - 58.4
+     - 50.87
+     - 50.87
+     - dB
+     - schematic
+   * - Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V (missed)
+     - at least 50
+     - 16.9
+     - 28.75
+     - -18.85
+     - -18.85
+     - mV
+     - schematic
+   * - Column at full scale with the hard reset
+     - at least 1.2
+     - 1.71
+     - 1.388
+     - 2.031
+     - 1.388
+     - V
+     - schematic
+   * - Column voltage at which the sink current falls by 1%
+     - at most 0.3
+     - 0.2286
+     - 0.1914
+     - 0.2686
+     - 0.2686
+     - V
+     - schematic
+   * - Column movement in the last 20 ns before each sampling edge
+     - at most 0.4
+     - 0.206
+     - 0.285
+     - 0.18
+     - 0.285
+     - mV
+     - extracted core
+   * - Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V
+     - at most 1
+     - 0.2318
+     - 0.2117
+     - 0.2398
+     - 0.2398
+     - 
+     - schematic
+   * - Level shifter delay, pixel rail at both ends of its range
+     - at most 5
+     - 1.753
+     - 1.649
+     - 1.86
+     - 1.86
+     - ns
+     - schematic
+   * - Largest voltage across an sg13_lv device of the level shifter in transient (missed)
+     - at most 1.32
+     - 1.239
+     - 1.165
+     - 1.351
+     - 1.351
+     - V
+     - schematic
+
 .. characteristics end
 
 6. Noise
@@ -207,6 +424,34 @@ derived in the error budget of the channel, section 3. The figures below
 are from the noise bench at 85 C in the run named in section 5.
 
 .. noise start
+
+The table below was written by tools/datasheet.py from the command logs of the bench noise at 85 C (uV rms, referred to the column) in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kT/C of the two samples on CS
+     - 141.1
+     - 134.6
+     - 148.7
+   * - Pixel, column line and sink, two samples
+     - 114.3
+     - 104.6
+     - 125.3
+   * - OTA, network switches and hold, reset and hold instants
+     - 222
+     - 174.5
+     - 227.2
+   * - Total (row noise, at most 300)
+     - 286.8
+     - 243.9
+     - 299
+
 .. noise end
 
 The largest single sources are the CF shorting switches of the network
@@ -256,6 +501,70 @@ the parameters is taken from, and compares the two gains
 steps from 0 to 440 mV (row inl).
 
 .. model start
+
+The table below was written by tools/datasheet.py from the command logs of the bench model in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - CS, fF
+     - 502.7
+     - 552.2
+     - 453.1
+   * - CF, fF
+     - 251.3
+     - 276.1
+     - 226.5
+   * - COS, fF
+     - 90.17
+     - 99.04
+     - 81.29
+   * - OTA input capacitance, fF
+     - 173.6
+     - 163.6
+     - 209.9
+   * - Hold capacitor, fF
+     - 1023
+     - 1124
+     - 920.9
+   * - OTA gain at about +25 mV differential output
+     - 1049
+     - 1110
+     - 846.9
+   * - Loop crossover, MHz
+     - 15.52
+     - 16.39
+     - 15.69
+   * - Loop phase margin, deg
+     - 96.21
+     - 97.45
+     - 95.47
+   * - Slew rate, V/us
+     - 88.41
+     - 76.48
+     - 110.6
+   * - Gain, transistor read
+     - 1.989
+     - 1.989
+     - 1.985
+   * - Gain, model
+     - 1.99
+     - 1.99
+     - 1.987
+   * - Model against transistor gain, % (row model_agreement, at most 0.3)
+     - 0.06001
+     - 0.06252
+     - 0.06305
+   * - INL of the model, % of full scale (row inl, at most 0.1)
+     - 0.01774
+     - 0.01973
+     - 0.05729
+
 .. model end
 
 8. Area and layout

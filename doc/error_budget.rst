@@ -6,10 +6,10 @@ Error budget of the channel
 =============
 
 The double-sampled gain must stay within 2% of 2.00 at every corner, with no
-trim. The split below leaves 0.3% of margin. The first-cut figure is given
-beside each line where a bench measures that part on its own. Every
-first-cut figure is from the schematic netlists, simulated by
-``signoff sim`` on the benches named, at tt, ss_cold and ff_hot.
+trim. The split below leaves 0.3% of margin. The figure beside each line
+is from the CI run of commit b9fcb3c where a bench measures that part on
+its own, at tt, ss_cold and ff_hot, with the drawn OTA core extracted
+unless the line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -17,11 +17,11 @@ first-cut figure is from the schematic netlists, simulated by
 
    * - Contributor
      - Budget
-     - First cut
+     - Figure
    * - Finite OTA gain, 1/(beta A0) with beta near 0.25 and A0 of at least
        60 dB at vcm plus or minus 0.2 V
      - 0.8%
-     - A0 of 58.7 to 60.4 dB at vcm plus and minus 0.2 V (bench ota_op), about 0.5% with beta near 0.25; ss_cold misses the 60 dB line
+     - A0 of 58.4 dB (ss_cold) to 59.6 dB (tt) at vcm plus and minus 0.2 V (bench ota_op, schematic subcells), about 0.5% with beta of 0.24; every corner misses the 60 dB line of ota_gain, which is listed
    * - Incomplete settling at the hold instant
      - 0.1%
      - Within the settling row, see section 2
@@ -37,7 +37,7 @@ first-cut figure is from the schematic netlists, simulated by
      - Included in the channel read below
    * - Whole channel, slope of the dark and full-scale reads
      - 2% (row)
-     - See the gain_error row of the README table (bench channel)
+     - 0.62% at tt, 0.62% at ss_cold, 0.84% at ff_hot (bench channel)
 
 2. Settling
 ===========
@@ -56,19 +56,19 @@ a crossover of at least 8.5 MHz at ss_cold.
 
    * - Part
      - Budget
-     - First cut
+     - Figure
    * - Slewing
      - 40 ns
-     - Not measured on its own
+     - Not measured on its own; the model's slew estimate, the core's current over CF and the hold capacitor, is 76 V/us at ss_cold (bench model)
    * - Linear settling, loop crossover and margin
      - 150 ns
-     - Crossover 10.3 MHz at 95.8 degrees at ss_cold (bench loop)
+     - Crossover 16.4 MHz at 97.5 degrees at ss_cold, 10.5 MHz at ss and 85 C (bench loop)
    * - Switches
      - 10 ns
      - Worst R_on C at 0.24 of a tenth of its phase (bench switches)
    * - Whole, settling bench
      - 200 ns (row)
-     - See the settling row of the README table (bench settling)
+     - 150.9 ns at tt, 137.1 ns at ss_cold, 166.2 ns at ff_hot (bench settling); 335.7 ns at ff_hot with a 1.08 V core rail, listed as settling_low_supply
 
 3. Noise
 ========
@@ -282,9 +282,11 @@ gives 44 uV at 2 fF of gate load on the photodiode.
 3.5 Figures
 -----------
 
-The lines of the budget and the bench's figures at 85 C are given below.
-The weighted figures are the row's; the unweighted ones are ngspice's own
-integrals, each instant alone.
+The lines of the budget and the bench's figures at 85 C are given below,
+from the CI run of commit b9fcb3c (bench noise, extracted OTA core, the
+other cells as schematics). The weighted figures are the row's; the
+unweighted ones, in brackets, are ngspice's own integrals, each instant
+alone.
 
 .. list-table::
    :header-rows: 1
@@ -297,33 +299,34 @@ integrals, each instant alone.
      - ff_hot (uV)
    * - kT/C of the two samples on CS
      - 141
-     - 141
-     - 135
-     - 149
-   * - Pixel and sink, two samples
+     - 141.1
+     - 134.6
+     - 148.7
+   * - Pixel and sink, two samples (unweighted)
      - 80
-     - 112
-     - 103
-     - 123
+     - 114.3 (105.5)
+     - 104.6 (100.0)
+     - 125.3 (111.4)
    * - OTA, switches and hold, reset and hold instants (unweighted reset, amplify)
      - 170
-     - 236 (166, 198)
-     - 194 (150, 151)
-     - 249 (184, 206)
+     - 222.0 (132.1, 181.3)
+     - 174.5 (125.7, 123.5)
+     - 227.2 (140.0, 181.9)
    * - Total (row at most 300)
      - 235
-     - 297
-     - 258
-     - 315
+     - 286.8
+     - 243.9
+     - 299.0
 
-The row is missed at ff_hot by the OTA line. Without the pixel and sink
-line the total there would still be 290 uV. The largest devices at ff_hot
-are the OTA's PMOS folding sources M8a and M8b (85 uV each, mostly in
-amplify), its CF shorting switches M17 and M19 (91 and 93 uV, the kT/C
-that the CF switch leaves on 456 fF of input node) and its PMOS cascodes
-M7a and M7b (71 uV each). All of them belong to the OTA core, and the
-bench recomputes every one of these figures from the netlist that it is
-given.
+The row is met at every corner, at ff_hot by 1.0 uV. The pixel and sink
+line and the OTA line are both over their budget lines, and the kT/C line
+takes what the budget gave it. The largest devices at ff_hot are the CF
+shorting switches of the network M19 and M17 (81.3 and 79.0 uV, the kT/C
+that the CF switch leaves on the OTA's input node), the PMOS folding
+sources M8a and M8b (69.5 and 69.3 uV) and the NMOS input devices M2a and
+M2b (65.8 uV each). The bench recomputes every one of these figures from
+the netlist that it is given, and the datasheet, section 6, carries the
+same figures for each corner.
 
 4. Power
 ========
@@ -336,10 +339,10 @@ Power at nominal supplies and 27 C must stay below 250 uW.
 
    * - Consumer
      - Budget (uW)
-     - First cut
+     - Figure, CI run of commit b9fcb3c
    * - OTA and its level shifters, core rail
      - 120
-     - ota_core draws 96.5 uA at tt, 116 uW (bench startup)
+     - ota_core draws 111.6 uA at tt, 134 uW (bench startup), over its line; the total keeps its margin
    * - Column sink and its reference, pixel rail
      - 50
      - Sink and reference 39.5 uW at tt (bench pixel_op)
@@ -348,4 +351,4 @@ Power at nominal supplies and 27 C must stay below 250 uW.
      - Included in the total
    * - Total, channel bench
      - 200
-     - 165 uW at tt (bench channel)
+     - 183.2 uW at tt (bench channel), against the row's 250 uW

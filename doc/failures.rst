@@ -389,4 +389,10 @@ gain by about 8 % and leave the model's gain where it was, so the model
 would have disagreed with the circuit instead of following it. The bench
 now reads both sides and gives the model the mean CS and the harmonic mean
 of the two CF, which is what the mean of the two sides' CS/CF comes to
-while the two CS are equal.
+while the two CS are equal. The bench model was run once at tt, outside CI,
+on a copy with the fault's patch: CF read 251.3 fF on the plus side and
+215.8 fF on the minus side (harmonic mean 232.2 fF against 251.3 fF
+without the slip), the model's gain rose to 2.152 and the transistor read's
+to 2.144, so the model followed the slip to within 0.39 %. That is past the
+0.3 % of model_agreement: a one-sided model does not hold every term of a
+network whose two halves differ, which the drawn network's do not.

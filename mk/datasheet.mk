@@ -6,8 +6,8 @@ SIM_DIR := $(BUILD)/signoff
 
 .PHONY: datasheet-images
 
-# Each picture is remade from its own run; the runs take about 20 minutes
-# in all, most of it the whole-channel read
+# Each picture is remade from its own run; the channel read takes about 19
+# minutes of them, the model bench about 10
 datasheet-images: doc/channel_read.png doc/loop_bode.png doc/noise_spectrum.png
 
 doc/channel_read.png: netlists rtl layout readout/channel_post.py

@@ -23,25 +23,25 @@ RUNS = ROOT / "build" / "signoff" / "channel" / "spec"
 
 # Figures of the noise bench at 85 C, and of the model bench, by corner
 NOISE = [
-    ("ktc_uv",              "kT/C of the two samples on CS"),
-    ("pixel_uv",            "Pixel, column line and sink, two samples"),
-    ("amplifier_uv",        "OTA, network switches and hold, reset and hold instants"),
-    ("noise_uv",            "Total (row noise, at most 300)"),
+    ("ktc_uv",              "kT/C of the two samples on CS", 1),
+    ("pixel_uv",            "Pixel, column line and sink, two samples", 1),
+    ("amplifier_uv",        "OTA, network switches and hold, reset and hold instants", 1),
+    ("noise_uv",            "Total (row noise, at most 300)", 1),
 ]
 MODEL = [
-    ("cs", "CS, F"),
-    ("cf", "CF, F"),
-    ("cos", "COS, F"),
-    ("c_ota", "OTA input capacitance, F"),
-    ("hold_c", "Hold capacitor, F"),
-    ("table_gain_10", "OTA gain at zero output"),
-    ("crossover_hz", "Loop crossover, Hz"),
-    ("phase_margin_deg", "Loop phase margin, deg"),
-    ("slew_v_per_s", "Slew rate, V/s"),
-    ("transistor_gain", "Gain, transistor read"),
-    ("model_gain", "Gain, model"),
-    ("gain_diff_pct", "Model against transistor gain, % (row model_agreement, at most 0.3)"),
-    ("inl_pct", "INL of the model, % of full scale (row inl, at most 0.1)"),
+    ("cs",                  "CS, fF", 1e15),
+    ("cf",                  "CF, fF", 1e15),
+    ("cos",                 "COS, fF", 1e15),
+    ("c_ota",               "OTA input capacitance, fF", 1e15),
+    ("hold_c",              "Hold capacitor, fF", 1e15),
+    ("table_gain_10",       "OTA gain at about +25 mV differential output", 1),
+    ("crossover_hz",        "Loop crossover, MHz", 1e-6),
+    ("phase_margin_deg",    "Loop phase margin, deg", 1),
+    ("slew_v_per_s",        "Slew rate, V/us", 1e-6),
+    ("transistor_gain",     "Gain, transistor read", 1),
+    ("model_gain",          "Gain, model", 1),
+    ("gain_diff_pct",       "Model against transistor gain, % (row model_agreement, at most 0.3)", 1),
+    ("inl_pct",             "INL of the model, % of full scale (row inl, at most 0.1)", 1),
 ]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -110,9 +110,9 @@ def table(values_path, run):
     lines = [f"The table below was written by tools/datasheet.py from the figures that {run} left in "
              "build/signoff/channel/spec/values.csv. Each corner's column is the worst over the temperatures "
              "and rails that the row runs at that corner. A row marked missed is listed in signoff/pending.",
-             "", ".. list-table::", "   :header-rows: 1", "   :widths: 34 10 9 9 9 7 22", "",
-             "   * - Characteristic", "     - Limit", "     - tt", "     - ss_cold", "     - ff_hot",
-             "     - Unit", "     - Simulated on"]
+             "", ".. list-table::", "   :header-rows: 1", "   :widths: 30 10 9 9 9 9 6 18", "",
+             "   * - Characteristic", "     - Limit", "     - Typical (tt)", "     - ss_cold", "     - ff_hot",
+             "     - Worst", "     - Unit", "     - Simulated on"]
     for name, source in ROWS:
         if name not in rows:
             raise ValueError(f"no row {name} in the configuration")
@@ -120,14 +120,16 @@ def table(values_path, run):
         low_is_bad = low is not None
         limit = f"at least {low:g}" if low_is_bad else f"at most {high:g}"
         corners = values.get(name, {})
-        cells, met = [], True
+        cells, met, figures = [], True, []
         for corner in CORNERS:
             if corner in corners:
                 figure = worst(corners[corner], low_is_bad)
+                figures.append(figure)
                 cells.append(number(figure))
                 met &= figure >= low if low_is_bad else figure <= high
             else:
                 cells.append("")
+        cells.append(number(worst(figures, low_is_bad)) if figures else "")
         if not corners:
             about += " (not measured)"
         elif not met:
@@ -162,12 +164,12 @@ def figure_table(run, bench, figures, rows, widths):
     lines = [f"The table below was written by tools/datasheet.py from the command logs of the bench {bench} "
              f"in {run}.", "", ".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", "",
              "   * - Figure"] + [f"     - {corner}" for corner in CORNERS]
-    for name, label in rows:
+    for name, label, scale in rows:
         cells = []
         for corner in CORNERS:
             if name not in figures[corner]:
                 raise ValueError(f"the bench {bench} printed no {name} at {corner}")
-            cells.append(number(figures[corner][name]))
+            cells.append(number(figures[corner][name] * scale))
         lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(lines)
 

@@ -42,24 +42,24 @@ signed off on its own in `signoff/ota_core.toml` (DRC, LVS, its gain and the
 project's own LU.b and wide-metal spacing script).
 
 <!-- results start -->
-The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit a1d1b74 left in build/signoff/channel/spec/table.md.
+The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c left in build/signoff/channel/spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel reads three rows, typical corner | at most 2 | 1.1102 | % | tt | 1.1102 | 1.1102 | met on the schematic |
-| Whole channel reads three rows | at most 2 | 1.38 | % | ff_hot | 0.94039 | 1.38 | met on the schematic |
-| Double-sampled gain error, 400 mV column step | at most 2 | 0.83076 | % | ff_hot | 0.61791 | 0.83076 | met on the schematic |
+| Whole channel reads three rows, typical corner | at most 2 | 1.1121 | % | tt | 1.1121 | 1.1121 | met on the schematic |
+| Whole channel reads three rows | at most 2 | 1.3867 | % | ff_hot | 0.93524 | 1.3867 | met on the schematic |
+| Double-sampled gain error, 400 mV column step | at most 2 | 0.84091 | % | ff_hot | 0.61562 | 0.84091 | met on the schematic |
 | Settling to 0.1 % of the final output after the amplify edge | at most 200 | 166.2 | ns | ff_hot | 137.1 | 166.2 | met on the schematic |
 | Differential loop phase margin, gain 2, real load | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic |
 | Output common mode 1 us after a 10 us rail ramp | at most 20 | 14.389 | mV | ss_cold | 1.9634 | 14.389 | met on the schematic |
 | Column-referred noise at 85 C, .noise plus sampled kT/C | at most 300 | 299 | uV | ff_hot temp=85 | 243.9 | 299 | met on the schematic |
 | Power from both rails | at most 250 | 183.2 | uW | tt | 183.2 | 183.2 | met on the schematic |
-| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00075981 |  | tt, sigma/mean of 30 samples | 0.00075981 | 0.00075981 | met on the schematic (stretch) |
-| INL over full swing, share of full scale | at most 0.1 |  | % |  |  |  | not measured (stretch) |
-| Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8923 |  | ff_hot | 0.8923 | 0.9708 | met |
-| Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.9252 |  | ff_hot | 0.9252 | 0.9275 | met |
+| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00063735 |  | tt, sigma/mean of 30 samples | 0.00063735 | 0.00063735 | met on the schematic (stretch) |
+| INL over full swing, share of full scale | at most 0.1 | 0.05729 | % | ff_hot | 0.01774 | 0.05729 | met on the schematic (stretch) |
+| Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8922 |  | ff_hot | 0.8922 | 0.9708 | met |
+| Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.9255 |  | ss_cold | 0.9255 | 0.9275 | met |
 | Common-mode loop phase margin | at least 45 | 57.57 | deg | ff_hot | 57.57 | 63.54 | met on the schematic |
-| Model gain against transistor gain | at most 0.3 |  | % |  |  |  | not measured |
+| Model gain against transistor gain | at most 0.3 | 0.06305 | % | ff_hot | 0.06001 | 0.06305 | met on the schematic |
 | Self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -84,7 +84,7 @@ The table below was copied by tools/results.py from the table that the CI run (.
 | Level shifter reaches both rails, pixel rail at both ends of its range | at least 1 | 1 |  | tt vddpix=2.97 | 1 | 1 | met on the schematic |
 | Level shifter delay, pixel rail at both ends of its range | at most 5 | 1.8595 | ns | ff_hot vddpix=2.97 | 1.417 | 1.8595 | met on the schematic |
 | Largest voltage across an sg13_lv device of the level shifter in transient | at most 1.32 | 1.3506 | V | ff_hot vddpix=2.97 | 1.1653 | 1.3506 | missed on the schematic |
-| Column movement in the last 20 ns before each sampling edge | at most 0.4 | 0.284 | mV | ss_cold | 0.181 | 0.284 | met on the schematic |
+| Column movement in the last 20 ns before each sampling edge | at most 0.4 | 0.285 | mV | ss_cold | 0.18 | 0.285 | met on the schematic |
 | Column at full scale with the hard reset | at least 1.2 | 1.3883 | V | ss_cold | 1.3883 | 2.0311 | met on the schematic |
 | Column voltage at which the sink current falls by 1% | at most 0.3 | 0.26857 | V | ff_hot | 0.19137 | 0.26857 | met on the schematic |
 <!-- results end -->
@@ -126,15 +126,17 @@ make check                          # the test command: pytest, then signoff run
 |---|---|
 | `make channel` | Builds the netlists and the sequencer, runs the whole-channel read at typical, prints its figures and writes `build/channel_read.png` |
 | `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
-| `make datasheet-images` | Remakes the datasheet's read, Bode and noise pictures in `doc/` from runs at typical |
+| `make datasheet-images` | Remakes the datasheet's read, Bode, noise and model INL pictures in `doc/` from runs at typical; the channel read among them takes about 19 minutes |
 | `make layout`, `make layout-image` | Draws the OTA core into `build/layout/ota_core.gds` and renders `doc/ota_core_layout.png` |
 | `make schematic-image` | Renders `doc/ota_schematic.png` from `xschem/ota.sch`; needs xvfb-run |
 | `make crossings` | Runs each block's shortest bench at the six crossings of the ranges, about 10 minutes with `make -j10` |
 
 `.ci/run` installs the packages that it uses, builds everything from source
 and runs `make check`, then prints `signoff/pending`. On an 8-core machine
-the whole run took 907 s, of which the channel's rows took 848 s, its two
-planted faults 28 s and the drawn core's configuration about 15 s.
+the whole run of commit b9fcb3c took 3244 s, of which the channel's rows
+took 2235 s, its three planted faults 970 s (the feedback-unit slip reads
+the whole channel again at typical) and the drawn core's configuration
+about 22 s.
 
 The leaf cells are drawn xschem schematics in `xschem/`, and `make
 netlists` writes their SPICE netlists into `build/netlists/`. They replaced
