@@ -168,8 +168,11 @@ record is in `doc/crossings.rst`.
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
 | `readout/` | Python measurement code, bench scripts and the published OTA equations |
 | `rtl/`, `tb/` | The sequencer and its testbenches |
+| `model/` | The real-number SystemVerilog model of the channel and its row-read testbench |
 | `flow/` | The sequencer through the kit's stock OpenROAD flow, slow and fast corners |
 | `layout/` | The Magic Tcl script that draws the OTA core, its GDS fix-up and render scripts, and the LU.b and wide-metal spacing script |
 | `tests/` | pytest tests of the measurement code, self-written cases and the planted faults |
 | `signoff/` | The sign-off configurations (channel, drawn OTA core, crossings), the locked limits and the pending list |
 | `doc/` | Datasheet, error budget, design review and failure notes |
+| `mk/` | Make rules included by the Makefile: layout, crossings, the sequencer flow, the datasheet's curves and the schematic picture |
+| `tools/` | Scripts that copy the sign-off figures into the README and the datasheet, and render the schematic picture |
