@@ -90,7 +90,8 @@ Phases are core-rail logic levels, active high.
 3. Operating conditions
 =======================
 
-The channel holds its figures over the ranges below.
+The characteristics of section 5 are taken over the ranges below; the rows
+marked missed there, and section 9, say where the channel falls short.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +139,11 @@ designed out. The channel's own drivers add no higher stress.
 A row lasts 50 cycles of the 50 MHz clock. The sequencer counts cycles
 from the row_start pulse (cycle 0) and asserts each phase during the cycles
 below. Without a row_start it waits in an idle state with only ota_rst high.
+A row_start restarts the count at any cycle: a sample in progress is then
+dropped, both of its switches opening on the same edge, and taken again in
+the new row. Every phase is a flop on the clock, and no two phases that
+short a node to two levels are high in the same cycle; the sequencer's
+self-checking bench checks both, with the real-number model on its phases.
 
 .. list-table::
    :header-rows: 1
@@ -631,9 +637,11 @@ the high output at 85 C, so its cascode M7 runs in triode at ff_hot: the
 gain there falls to 50.9 dB and the settling of a dark read to 335.7 ns
 (rows ota_gain_supply, ota_saturation_supply and settling_low_supply,
 missed). At 1.08 V with typical or slow devices the channel settles within
-its 200 ns. Gain error and read error stay within their limits at every
-corner, because the feedback factor of 0.25 needs far less than 60 dB for
-2%.
+its 200 ns. Gain error and read error are within their limits at the three
+corners, ss_cold among them at 1.08 V; the channel bench was not run at
+ff_hot with 1.08 V. With a feedback factor near 0.25, the 50.9 dB there
+would leave about 1.2% of static gain error against the 2% limit, an
+estimate, not a run.
 
 The first row after power-up is a dummy row: the sampling plates start
 discharged and the column sink's filtered mirror reaches 3% of its current
