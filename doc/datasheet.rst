@@ -191,11 +191,12 @@ specification: tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 2.97 V, -40 C,
 worst-case passives) and ff_hot (1.32 V, 3.63 V, 85 C, best-case passives).
 Rows that run at other rails or temperatures take the worst of those runs
 in each corner's column, and the Worst column is the worst of the three
-corners. "Extracted core" means that the drawn OTA core was
-simulated from its extracted netlist while the other cells were simulated
-as schematics; the OTA's own gain and saturation rows read named devices
-and use its schematic subcells. The noise is an estimate from .noise and
-the sampled kT/C of the netlist's capacitors, because ngspice has no
+corners. "Extracted OTA core, other cells schematic" means that the drawn
+OTA core was simulated from its extracted netlist while the other cells of
+the bench were simulated as schematics; the OTA's own gain and saturation
+rows and the common-mode loop rows read named devices or cut a loop inside
+the core, and use its schematic subcells. The noise is an estimate from
+.noise and the sampled kT/C of the netlist's capacitors, because ngspice has no
 periodic noise analysis.
 
 .. characteristics start
@@ -221,7 +222,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 1.387
      - 1.387
      - %
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Double-sampled gain error, 400 mV column step
      - at most 2
      - 0.6186
@@ -229,7 +230,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 0.8409
      - 0.8409
      - %
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Settling to 0.1 % of the final output after the amplify edge
      - at most 200
      - 150.9
@@ -237,7 +238,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 166.2
      - 166.2
      - ns
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Settling to 0.1 % after the amplify edge with the core rail at 1.08 V (missed)
      - at most 200
      - 167.8
@@ -245,7 +246,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 335.7
      - 335.7
      - ns
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C
      - at least 60
      - 95.5
@@ -253,7 +254,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 93.89
      - 93.89
      - deg
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C
      - at least 8.5
      - 12.99
@@ -261,7 +262,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 15.68
      - 10.54
      - MHz
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Differential loop phase margin in the reset configuration, -40 and 85 C
      - at least 45
      - 104.3
@@ -269,7 +270,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 100.5
      - 100.5
      - deg
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C
      - at least 45
      - 57.24
@@ -277,7 +278,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 53.44
      - 53.44
      - deg
-     - extracted core
+     - schematic
    * - Common-mode loop phase margin in the reset configuration, -40 and 85 C
      - at least 45
      - 72.12
@@ -285,7 +286,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 66.81
      - 66.81
      - deg
-     - extracted core
+     - schematic
    * - Output common mode 1 us after a 10 us rail ramp
      - at most 20
      - 1.963
@@ -293,7 +294,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 8.475
      - 14.39
      - mV
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Column-referred noise at 85 C, .noise plus sampled kT/C
      - at most 300
      - 286.8
@@ -301,7 +302,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 299
      - 299
      - uV
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Power from both rails
      - at most 250
      - 183.2
@@ -309,7 +310,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 
      - 183.2
      - uW
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Model gain against transistor gain
      - at most 0.3
      - 0.06001
@@ -317,7 +318,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 0.06305
      - 0.06305
      - %
-     - model and extracted core
+     - model against a transistor read, extracted OTA core
    * - INL over full swing, share of full scale
      - at most 0.1
      - 0.01774
@@ -325,7 +326,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 0.05729
      - 0.05729
      - %
-     - model
+     - model, parameters from the extracted OTA core
    * - Column-to-column gain mismatch, sigma over mean
      - at most 0.002
      - 0.0006373
@@ -333,7 +334,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 
      - 0.0006373
      - ratio
-     - schematic
+     - extracted OTA core, other cells schematic
    * - OTA differential DC gain, outputs at vcm plus and minus 0.2 V (missed)
      - at least 60
      - 59.56
@@ -389,7 +390,7 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 0.18
      - 0.285
      - mV
-     - extracted core
+     - extracted OTA core, other cells schematic
    * - Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V
      - at most 1
      - 0.2318

@@ -462,8 +462,10 @@ lbottom_n xdut.xnetwork.bot_n  col  1
 
 
 def read_deck(header, netlist):
-    """A dummy row, a dark row and a row 400 mV below its reset level, as
-    benches/gain.sp reads them."""
+    """A dummy row, a dark row and a row 400 mV below its reset level. The
+    column source falls after the dark row's row_next and rises again after
+    the next row's pixel reset; the gain is taken from the column levels
+    measured at the sampling edges."""
     drop = ROW_START + 1.7e-6
     back = ROW_START + 2.4e-6
     return includes("transistor read, dark and full-scale rows", header, netlist, cells=True) + f"""
@@ -523,14 +525,14 @@ def netlist_devices(top, netlist):
 
 
 def model_parameters(folder, header, netlist):
-    """The model's parameters and gain table, and the column levels of the
-    transistor read's reset."""
+    """The model's parameters, its gain table, and figures of the block runs
+    that the model does not take but the bench prints."""
     channel_devices = netlist_devices(CHANNEL, netlist)
     core_devices = netlist_devices(CORE, netlist)
     loop_devices = netlist_devices("xcore inp inn outp_core outn_core vcm ota_rst vdd 0 ota_core", netlist)
 
-    # Netlist capacitors; the extracted core adds its own couplings
-    # Each side is read. The differential output is the mean of the two
+    # Netlist capacitors; the extracted core's couplings come from the .ac
+    # runs below. Each side is read. The differential output is the mean of the two
     # sides' CS/CF, so the one-sided model takes the mean CS and the
     # harmonic mean CF (exact while the two CS are equal); COS and the hold
     # capacitor are means.

@@ -215,8 +215,9 @@ module sequencer_tb;
                                             "samp_sig closed on the edge that samp_rst opened");
         forbid(samp_rst && !last_phases[4] && last_phases[7],
                                             "samp_rst closed on the edge that samp_sig opened");
-        // amplify starts only after reset has opened, and the hold opens before amplify ends
-        // (bits: 9 ota_rst, 8 samp_sig_top, 7 samp_sig, 5 samp_rst_top, 4 samp_rst, 1 amp)
+        // amplify starts only after reset has opened, and the hold opens
+        // before amplify ends (bits of phases: 9 ota_rst, 8 samp_sig_top,
+        // 7 samp_sig, 5 samp_rst_top, 4 samp_rst, 1 amp)
         forbid(amp && !last_phases[1] && last_phases[9], "amp rose on the edge that ota_rst fell");
         forbid(!amp && last_phases[1] && hold_track, "amp fell before hold_track");
     end
@@ -224,10 +225,10 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Held outputs
     // ------------------------------------------------------------------------
-    // One clock after hold_track falls the model's held output must be
-    // twice the row's step less the range shift. Only a row that reaches
-    // that edge is read; its samples all fall inside it.
-
+    // At the falling clock edge of the cycle after hold_track falls (30 ns
+    // after the hold opens) the model's held output must be twice the row's
+    // step less the range shift. Only a row that reaches that cycle is read;
+    // its samples all fall inside it.
 
     always @(negedge clk) begin : held_output
         real want, error;

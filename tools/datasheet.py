@@ -16,6 +16,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from results import source_of
+
 ROOT = Path(os.path.abspath(__file__)).parent.parent
 START, END = ".. characteristics start", ".. characteristics end"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -45,33 +47,34 @@ MODEL = [
 ]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
-# Rows of the datasheet in order, with what the figure was simulated on
+# Rows of the datasheet in order; what each figure was simulated on comes
+# from its bench, as in the README's table (tools/results.py)
 ROWS = [
-    ("function",            "extracted core"),
-    ("gain_error",          "extracted core"),
-    ("settling",            "extracted core"),
-    ("settling_low_supply", "extracted core"),
-    ("phase_margin_temps",  "extracted core"),
-    ("loop_crossover_temps", "extracted core"),
-    ("phase_margin_reset_temps", "extracted core"),
-    ("cm_phase_margin_temps", "extracted core"),
-    ("cm_phase_margin_reset_temps", "extracted core"),
-    ("startup",             "extracted core"),
-    ("noise",               "extracted core"),
-    ("power",               "extracted core"),
-    ("model_agreement",     "model and extracted core"),
-    ("inl",                 "model"),
-    ("gain_mismatch",       "schematic"),
-    ("ota_gain",            "schematic"),
-    ("ota_saturation",      "schematic"),
-    ("ota_gain_supply",     "schematic"),
-    ("ota_saturation_supply", "schematic"),
-    ("column_headroom",     "schematic"),
-    ("sink_compliance",     "schematic"),
-    ("column_settled",      "extracted core"),
-    ("switch_on_resistance", "schematic"),
-    ("shifter_delay",       "schematic"),
-    ("shifter_thin_oxide",  "schematic"),
+    "function",
+    "gain_error",
+    "settling",
+    "settling_low_supply",
+    "phase_margin_temps",
+    "loop_crossover_temps",
+    "phase_margin_reset_temps",
+    "cm_phase_margin_temps",
+    "cm_phase_margin_reset_temps",
+    "startup",
+    "noise",
+    "power",
+    "model_agreement",
+    "inl",
+    "gain_mismatch",
+    "ota_gain",
+    "ota_saturation",
+    "ota_gain_supply",
+    "ota_saturation_supply",
+    "column_headroom",
+    "sink_compliance",
+    "column_settled",
+    "switch_on_resistance",
+    "shifter_delay",
+    "shifter_thin_oxide",
 ]
 
 
@@ -83,7 +86,8 @@ def limits():
         if "include" in data:
             pending.append(ROOT / data["include"])
         for spec in data.get("spec", []):
-            found[spec["name"]] = (spec.get("about", spec["name"]), spec.get("min"), spec.get("max"), spec.get("unit", ""))
+            found[spec["name"]] = (spec.get("about", spec["name"]), spec.get("min"), spec.get("max"),
+                                   spec.get("unit", ""), spec["figure"])
     return found
 
 
@@ -113,10 +117,11 @@ def table(values_path, run):
              "", ".. list-table::", "   :header-rows: 1", "   :widths: 30 10 9 9 9 9 6 18", "",
              "   * - Characteristic", "     - Limit", "     - Typical (tt)", "     - ss_cold", "     - ff_hot",
              "     - Worst", "     - Unit", "     - Simulated on"]
-    for name, source in ROWS:
+    for name in ROWS:
         if name not in rows:
             raise ValueError(f"no row {name} in the configuration")
-        about, low, high, unit = rows[name]
+        about, low, high, unit, figure = rows[name]
+        source = source_of(figure)
         low_is_bad = low is not None
         limit = f"at least {low:g}" if low_is_bad else f"at most {high:g}"
         corners = values.get(name, {})

@@ -42,51 +42,51 @@ signed off on its own in `signoff/ota_core.toml` (DRC, LVS, its gain and the
 project's own LU.b and wide-metal spacing script).
 
 <!-- results start -->
-The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c left in build/signoff/channel/spec/table.md.
+The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c left in build/signoff/channel/spec/table.md. The last column, added by the same script from each row's bench, says what the figure was simulated on; the Status column is sign-off's own, which says "on the schematic" whenever a bench holds any schematic cell.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole channel reads three rows, typical corner | at most 2 | 1.1121 | % | tt | 1.1121 | 1.1121 | met on the schematic |
-| Whole channel reads three rows | at most 2 | 1.3867 | % | ff_hot | 0.93524 | 1.3867 | met on the schematic |
-| Double-sampled gain error, 400 mV column step | at most 2 | 0.84091 | % | ff_hot | 0.61562 | 0.84091 | met on the schematic |
-| Settling to 0.1 % of the final output after the amplify edge | at most 200 | 166.2 | ns | ff_hot | 137.1 | 166.2 | met on the schematic |
-| Differential loop phase margin, gain 2, real load | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic |
-| Output common mode 1 us after a 10 us rail ramp | at most 20 | 14.389 | mV | ss_cold | 1.9634 | 14.389 | met on the schematic |
-| Column-referred noise at 85 C, .noise plus sampled kT/C | at most 300 | 299 | uV | ff_hot temp=85 | 243.9 | 299 | met on the schematic |
-| Power from both rails | at most 250 | 183.2 | uW | tt | 183.2 | 183.2 | met on the schematic |
-| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00063735 |  | tt, sigma/mean of 30 samples | 0.00063735 | 0.00063735 | met on the schematic (stretch) |
-| INL over full swing, share of full scale | at most 0.1 | 0.05729 | % | ff_hot | 0.01774 | 0.05729 | met on the schematic (stretch) |
-| Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8922 |  | ff_hot | 0.8922 | 0.9708 | met |
-| Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.9255 |  | ss_cold | 0.9255 | 0.9275 | met |
-| Common-mode loop phase margin | at least 45 | 57.57 | deg | ff_hot | 57.57 | 63.54 | met on the schematic |
-| Model gain against transistor gain | at most 0.3 | 0.06305 | % | ff_hot | 0.06001 | 0.06305 | met on the schematic |
-| Self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 14.805 | ns | tt | 14.805 | 14.805 | met |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
-| Settling to 0.1 % after the amplify edge with the core rail at 1.08 V | at most 200 | 335.7 | ns | ff_hot vdd=1.08 | 137.1 | 335.7 | missed on the schematic |
-| OTA differential DC gain, outputs at vcm plus and minus 0.2 V | at least 60 | 58.396 | dB | ss_cold | 58.396 | 59.562 | missed |
-| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V | at least 50 | 16.683 | mV | ff_hot | 16.683 | 55.709 | missed |
-| OTA differential DC gain, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 60 | 50.867 | dB | ff_hot vdd=1.08 | 50.867 | 63.221 | missed |
-| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 50 | -18.848 | mV | ff_hot vdd=1.08 | -18.848 | 69.821 | missed |
-| Differential loop phase margin in the reset configuration | at least 45 | 100.46 | deg | ff_hot | 100.46 | 109.19 | met on the schematic |
-| Common-mode loop phase margin in the reset configuration | at least 45 | 69.27 | deg | ff_hot | 69.27 | 80.9 | met on the schematic |
-| Differential loop crossover in the amplify configuration, outputs at vcm and at vcm plus and minus 0.2 V | at least 8.5 | 15.511 | MHz | tt | 15.511 | 16.352 | met on the schematic |
-| Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C | at least 8.5 | 10.542 | MHz | ss_cold temp=85 | 10.542 | 23.584 | met on the schematic |
-| Differential loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic |
-| Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 60 | 93.89 | deg | ff_hot temp=-40 | 93.89 | 98.86 | met on the schematic |
-| Differential loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 100.46 | deg | ff_hot temp=85 | 100.46 | 110.34 | met on the schematic |
-| Common-mode loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 45 | 57.57 | deg | ff_hot | 57.57 | 63.54 | met on the schematic |
-| Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 45 | 53.44 | deg | ff_hot temp=-40 | 53.44 | 66.59 | met on the schematic |
-| Common-mode loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 66.81 | deg | ff_hot temp=-40 | 66.81 | 80.9 | met on the schematic |
-| Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V | at most 1 | 0.2398 |  | ff_hot | 0.2117 | 0.2398 | met on the schematic |
-| Level shifter reaches both rails, pixel rail at both ends of its range | at least 1 | 1 |  | tt vddpix=2.97 | 1 | 1 | met on the schematic |
-| Level shifter delay, pixel rail at both ends of its range | at most 5 | 1.8595 | ns | ff_hot vddpix=2.97 | 1.417 | 1.8595 | met on the schematic |
-| Largest voltage across an sg13_lv device of the level shifter in transient | at most 1.32 | 1.3506 | V | ff_hot vddpix=2.97 | 1.1653 | 1.3506 | missed on the schematic |
-| Column movement in the last 20 ns before each sampling edge | at most 0.4 | 0.285 | mV | ss_cold | 0.18 | 0.285 | met on the schematic |
-| Column at full scale with the hard reset | at least 1.2 | 1.3883 | V | ss_cold | 1.3883 | 2.0311 | met on the schematic |
-| Column voltage at which the sink current falls by 1% | at most 0.3 | 0.26857 | V | ff_hot | 0.19137 | 0.26857 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated on |
+|---|---|---|---|---|---|---|---|---|
+| Whole channel reads three rows, typical corner | at most 2 | 1.1121 | % | tt | 1.1121 | 1.1121 | met on the schematic | extracted OTA core, other cells schematic |
+| Whole channel reads three rows | at most 2 | 1.3867 | % | ff_hot | 0.93524 | 1.3867 | met on the schematic | extracted OTA core, other cells schematic |
+| Double-sampled gain error, 400 mV column step | at most 2 | 0.84091 | % | ff_hot | 0.61562 | 0.84091 | met on the schematic | extracted OTA core, other cells schematic |
+| Settling to 0.1 % of the final output after the amplify edge | at most 200 | 166.2 | ns | ff_hot | 137.1 | 166.2 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop phase margin, gain 2, real load | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic | extracted OTA core, other cells schematic |
+| Output common mode 1 us after a 10 us rail ramp | at most 20 | 14.389 | mV | ss_cold | 1.9634 | 14.389 | met on the schematic | extracted OTA core, other cells schematic |
+| Column-referred noise at 85 C, .noise plus sampled kT/C | at most 300 | 299 | uV | ff_hot temp=85 | 243.9 | 299 | met on the schematic | extracted OTA core, other cells schematic |
+| Power from both rails | at most 250 | 183.2 | uW | tt | 183.2 | 183.2 | met on the schematic | extracted OTA core, other cells schematic |
+| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00063735 |  | tt, sigma/mean of 30 samples | 0.00063735 | 0.00063735 | met on the schematic (stretch) | extracted OTA core, other cells schematic |
+| INL over full swing, share of full scale | at most 0.1 | 0.05729 | % | ff_hot | 0.01774 | 0.05729 | met on the schematic (stretch) | model, parameters from the extracted OTA core |
+| Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8922 |  | ff_hot | 0.8922 | 0.9708 | met | schematic |
+| Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.9255 |  | ss_cold | 0.9255 | 0.9275 | met | schematic |
+| Common-mode loop phase margin | at least 45 | 57.57 | deg | ff_hot | 57.57 | 63.54 | met on the schematic | schematic |
+| Model gain against transistor gain | at most 0.3 | 0.06305 | % | ff_hot | 0.06001 | 0.06305 | met on the schematic | model against a transistor read, extracted OTA core |
+| Self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus, with the model |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer after the OpenROAD flow |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 14.805 | ns | tt | 14.805 | 14.805 | met | sequencer after the OpenROAD flow |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met | sequencer after the OpenROAD flow |
+| Settling to 0.1 % after the amplify edge with the core rail at 1.08 V | at most 200 | 335.7 | ns | ff_hot vdd=1.08 | 137.1 | 335.7 | missed on the schematic | extracted OTA core, other cells schematic |
+| OTA differential DC gain, outputs at vcm plus and minus 0.2 V | at least 60 | 58.396 | dB | ss_cold | 58.396 | 59.562 | missed | schematic |
+| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V | at least 50 | 16.683 | mV | ff_hot | 16.683 | 55.709 | missed | schematic |
+| OTA differential DC gain, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 60 | 50.867 | dB | ff_hot vdd=1.08 | 50.867 | 63.221 | missed | schematic |
+| Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 50 | -18.848 | mV | ff_hot vdd=1.08 | -18.848 | 69.821 | missed | schematic |
+| Differential loop phase margin in the reset configuration | at least 45 | 100.46 | deg | ff_hot | 100.46 | 109.19 | met on the schematic | extracted OTA core, other cells schematic |
+| Common-mode loop phase margin in the reset configuration | at least 45 | 69.27 | deg | ff_hot | 69.27 | 80.9 | met on the schematic | schematic |
+| Differential loop crossover in the amplify configuration, outputs at vcm and at vcm plus and minus 0.2 V | at least 8.5 | 15.511 | MHz | tt | 15.511 | 16.352 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C | at least 8.5 | 10.542 | MHz | ss_cold temp=85 | 10.542 | 23.584 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 60 | 93.89 | deg | ff_hot temp=-40 | 93.89 | 98.86 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 100.46 | deg | ff_hot temp=85 | 100.46 | 110.34 | met on the schematic | extracted OTA core, other cells schematic |
+| Common-mode loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 45 | 57.57 | deg | ff_hot | 57.57 | 63.54 | met on the schematic | schematic |
+| Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 45 | 53.44 | deg | ff_hot temp=-40 | 53.44 | 66.59 | met on the schematic | schematic |
+| Common-mode loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 66.81 | deg | ff_hot temp=-40 | 66.81 | 80.9 | met on the schematic | schematic |
+| Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V | at most 1 | 0.2398 |  | ff_hot | 0.2117 | 0.2398 | met on the schematic | schematic |
+| Level shifter reaches both rails, pixel rail at both ends of its range | at least 1 | 1 |  | tt vddpix=2.97 | 1 | 1 | met on the schematic | schematic |
+| Level shifter delay, pixel rail at both ends of its range | at most 5 | 1.8595 | ns | ff_hot vddpix=2.97 | 1.417 | 1.8595 | met on the schematic | schematic |
+| Largest voltage across an sg13_lv device of the level shifter in transient | at most 1.32 | 1.3506 | V | ff_hot vddpix=2.97 | 1.1653 | 1.3506 | missed on the schematic | schematic |
+| Column movement in the last 20 ns before each sampling edge | at most 0.4 | 0.285 | mV | ss_cold | 0.18 | 0.285 | met on the schematic | extracted OTA core, other cells schematic |
+| Column at full scale with the hard reset | at least 1.2 | 1.3883 | V | ss_cold | 1.3883 | 2.0311 | met on the schematic | schematic |
+| Column voltage at which the sink current falls by 1% | at most 0.3 | 0.26857 | V | ff_hot | 0.19137 | 0.26857 | met on the schematic | schematic |
 <!-- results end -->
 
 The sequencer rows come from Icarus and the OpenROAD flow, not from ngspice.
@@ -96,10 +96,12 @@ falling edge, their order and non-overlap after every rising edge, and each
 of 13 held outputs against twice the column step less the 0.4 V range shift,
 within 16 mV (the 2 % gain error limit of the 0.8 V output span). It runs
 the model with its defaults (the drawn capacitor ratios and an OTA gain of
-1000), since benches share no results. Every row whose bench holds the
-OTA core, gain error and settling among them, simulates its extracted
-netlist, although the table says "on the schematic" for them because the
-other cells of those benches are schematics.
+1000), since benches share no results. Apart from the benches ota_op,
+equations and cmloop named above, every bench that holds the OTA core, the
+gain error and settling benches among them, simulates its extracted
+netlist; the table's last column says so for each row, although sign-off's
+Status says "on the schematic" because the other cells of those benches
+are schematics.
 
 ## 2. Set-up and use
 
