@@ -79,10 +79,13 @@ budget splits it into the lines of the table in section 3.5, which sum to
 235 uV in quadrature. ngspice has no periodic noise analysis, so the noise
 bench estimates each line from .noise of the configuration that the channel
 is in at each sampling instant, weights each source by the transfer that
-the row's timing gives it, and adds the kT/C of the sampling capacitors. The
-capacitances come from the netlist: the kit's cap_cmim and cparasitic
-devices, each simulated alone, and the operating-point gate capacitances of
-the devices on each floating node.
+the row's timing gives it, and adds the kT/C of the sampling capacitors.
+The decks are plain decks in benches/noise, run after the corner's header
+and netlist, and Python only weighs what they print. The capacitances are
+read electrically: each floating node and each of its neighbours is pinned
+by a source at its level at the end of reset, with every switch open, and a
+1 MHz unit on one source at a time gives the charge that each floating node
+takes for a volt on that node.
 
 3.1 Sampling instants
 ---------------------
@@ -125,7 +128,9 @@ low-frequency part.
 **Top-plate switches.** Each top-plate switch leaves its plate with a charge
 of rms sqrt(kT Ctop), where Ctop is the capacitance on the top plate with
 the bottom plate on the column (CS and the plate's parasitics). Amplify
-moves that charge to CF, so it reads as sqrt(kT Ctop) / CS on the column.
+moves that charge onto the OTA input, so it reads as sqrt(kT Ctop) Gin / G
+on the column, where Gin is the held output for each coulomb on the input
+(about 1/CF, measured below) and G the transistor gain.
 The bottom-plate switch opens afterwards with the top plate already
 floating, so its noise leaves no charge on the top plate.
 
@@ -186,8 +191,9 @@ where the island integrates). The reset instant's share is then::
 
     x1 = sum over s of Gs Qs(t1)
 
-with Qs written from the island's capacitors and gate capacitances and its
-neighbours' voltages. At tt Gs is 3.96 V/pC for each OTA input (1/CF within
+with Qs written from the island's charge for a volt on each pinned node
+(islands.sp). The deck that pins them is checked against the netlist: every
+capacitor and every gate on an island must end on a pinned node or a rail. At tt Gs is 3.96 V/pC for each OTA input (1/CF within
 0.5%), 0.72 V/pC for the M7 gates, 0.05 V/pC for the M6 gates and nothing
 for the reset load. A transient at ff_hot checks x1: a 100 nA current
 across M2a's channel during reset only moves the held output by -0.111 mV,
@@ -209,11 +215,14 @@ output at both instants enters as::
     |A2 + s A1 exp(-j 2 pi f T)|^2,    T = 220 ns
 
 where s is -1 when its two transfers have opposite signs at low frequency
-and +1 when they have the same sign. The bench finds s for the twelve OTA
-devices with the largest share at both instants by a current across each
-device's channel at 30 kHz in both decks; all twelve have s = -1 at every
-corner. Other devices count as independent at the two instants (s = 0).
-Output-referred figures are divided by the gain CS/CF of the netlist.
+and +1 when they have the same sign. The bench finds s on eighteen test
+sites (the OTA's M1 to M8, the reset load M18 and the CF shorting switches)
+by a current between the two channel nets of each site at 30 kHz in both
+decks, and every device whose channel joins those two nets takes that
+site's sign. Any other device that reaches the output at both instants
+takes the worse of the two signs. Output-referred figures are divided by
+the transistor gain at the same corner, read by the gain bench's own deck
+(1.986 at ff_hot and 85 C, against 1.997 for CS/CF of the netlist).
 
 Three generators need care in .noise:
 
@@ -223,14 +232,25 @@ Three generators need care in .noise:
   the bench weights it by 2 (1 - cos 2 pi f T) with T = 220 ns.
 - The kit's PSP models give induced gate noise (igig) quasi-statically, so
   it keeps rising above each device's transit frequency (0.1 to 1 GHz
-  here). It is counted up to 1 GHz, every other generator up to 20 GHz.
+  here). It alone is dropped above 1 GHz, and every transistor's other
+  generators are integrated to 20 GHz. The bench prints the part dropped
+  for each configuration: at ff_hot and 85 C, 91.8 uV of the reset
+  configuration's, 2.0 uV of the pixel's and 1.1 uV of amplify's.
+- The kit's poly resistors (rhigh and rppd) rise above a few hundred MHz,
+  up to 11.7 times their density at 100 MHz at ff_hot, where a resistor
+  filtered by the capacitance of its own nodes can only fall. Their
+  generators are counted to 100 MHz, and the part dropped is at most
+  4.6 uV in any configuration.
 - In ngspice's integrated plot (noise2) the total that it gives for each
   compiled device is wrong; the bench adds that device's generators
   instead, and checks its own integral of every device against them
   within 3%.
 
 The bench also checks that rhigh and rppd give kT/C on 1 pF within 5%,
-that every .noise run uses the Sparse solver (KLU stops .noise), and that
+that a closed top-plate switch of cr_network on a cap_cmim of about CS
+gives kT/C within 2% through the bench's own integration (row
+noise_integration, 0.996 at ff_hot and 85 C), that every .noise run uses
+the Sparse solver (KLU stops .noise), and that
 the devices of each run add up to its total. Floating nodes are held by a
 1e15 H inductor to the node that sets their level (the OTA inputs to the
 opposite output, so CF starts discharged; the cascode gates and the reset

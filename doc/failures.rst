@@ -396,3 +396,25 @@ without the slip), the model's gain rose to 2.152 and the transistor read's
 to 2.144, so the model followed the slip to within 0.39 %. That is past the
 0.3 % of model_agreement: a one-sided model does not hold every term of a
 network whose two halves differ, which the drawn network's do not.
+
+36. Noise integrated only to 1 GHz
+==================================
+
+The noise row was met at 299.0 uV at ff_hot, 85 C, because the noise bench
+ended every .noise sweep at 1 GHz, while the error budget said that only
+induced gate noise was cut there. A switch's channel noise into a few
+hundred fF is still a few nV/rtHz at 1 GHz, so the cut lost 5 to 15 % of
+each kT/C term: the CF shorting switches M17 and M19 read 79.0 and 81.3 uV
+to 1 GHz and 91.8 and 94.0 uV to 20 GHz. Two smaller choices leaned the
+same way: the output was referred to the column by CS/CF of the netlist
+(1.997) where the transistors give 1.986, and devices whose sign at the
+two instants was not measured counted as independent. The sweeps now run
+to 20 GHz, only igig is dropped above 1 GHz (and the kit's resistors above
+100 MHz, where their density rises), and the part dropped is printed for
+each configuration. The gain is read by the gain bench's deck at the same
+corner, and a device off the test sites takes the worse sign. A closed
+top-plate switch on a cap_cmim of about CS now gives 0.996 of kT/C through
+the bench's own integration at ff_hot, 85 C (row noise_integration). The
+sound figure at ff_hot, 85 C, is 304.8 uV (bench noise run outside CI,
+extracted core), and the row is listed until the OTA's current plan
+changes.

@@ -19,7 +19,6 @@ from pathlib import Path
 
 from readout import hierarchy, measure, runlog
 from readout.loop_post import margins
-from readout.noise_bench import PHASES, Capacitors
 
 ROOT = Path(os.path.abspath(__file__)).parent.parent
 MODEL = [ROOT / "model" / "channel_model.sv", ROOT / "model" / "model_tb.sv", ROOT / "rtl" / "sequencer.sv"]
@@ -54,6 +53,9 @@ MIN_INL_READS = 21
 ROW_START = 3e-6
 ROW_PERIOD = 1e-6
 READ_END = 6e-6
+
+
+PHASES = ("ota_rst", "samp_sig_top", "samp_sig", "samp_rst_top", "samp_rst", "amp", "hold_track", "hold_rst")
 
 
 class BenchError(Exception):
@@ -229,6 +231,63 @@ def finish(folder, name, process, needed=()):
 
 def simulate(folder, name, text, needed=()):
     return finish(folder, name, start(folder, name, text), needed)
+
+
+def spice_number(text):
+    """A plain SPICE value, as an extracted netlist writes it (4.4e-17, 12f)."""
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.lower())
+    if not found:
+        raise ValueError(f"cannot read the value {text!r}")
+    scale = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(found.group(1)) * scale[found.group(2)]
+
+
+def capacitor_deck(model, parameters):
+    return f"""* capacitor value
+.include {os.environ["SIGNOFF_HEADER"]}
+vin in 0 dc 0 ac 1
+xc in 0 {model} {parameters}
+.ac lin 1 1meg 1meg
+.control
+set num_threads=1
+run
+let farad = mag(i(vin)) / (2 * pi * 1e6)
+print farad
+.endc
+.end
+"""
+
+
+class Capacitors:
+    """Values of the netlist's capacitors, each geometry simulated once."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.values = {}
+
+    def value(self, device):
+        if device.model == "c":
+            return spice_number(device.values["value"])
+        if device.model == "cap_cmim":
+            keys = ("w", "l")
+        elif device.model == "cparasitic":
+            keys = ("c",)
+        else:
+            raise ValueError(f"{device.path} is a {device.model}, not a capacitor the bench can read")
+        if device.values.get("m", "1") != "1" or any(key not in device.values for key in keys):
+            raise ValueError(f"cannot read the size of {device.path}")
+        parameters = " ".join(f"{key}={device.values[key]}" for key in keys)
+        key = (device.model, parameters)
+        if key not in self.values:
+            name = f"cap_{len(self.values)}"
+            self.values[key] = simulate(self.folder, name, capacitor_deck(device.model, parameters), ["farad"])["farad"]
+        return self.values[key]
+
+    def between(self, devices, first, second):
+        found = [device for device, other in hierarchy.capacitors_at(first, devices) if other == second]
+        if not found:
+            raise ValueError(f"no capacitor between {first} and {second}")
+        return sum(self.value(device) for device in found)
 
 
 def includes(title, header, netlist, cells=False):

@@ -175,6 +175,26 @@ def device_spectra(names, table, prefix, total, leave_out=()):
     return spectra
 
 
+def band_limited(frequency, generators, limits):
+    """A device's density with some generators dropped above their limits.
+
+    generators is {generator: density}; limits is {generator: frequency},
+    above which that generator no longer counts. Returns the kept density
+    and the density that was cut, each the root sum square of its parts.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    kept = np.zeros_like(frequency)
+    cut = np.zeros_like(frequency)
+    for generator, values in generators.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != frequency.shape:
+            raise ValueError(f"{generator} has {values.size} points, frequency {frequency.size}")
+        above = frequency > limits[generator] if generator in limits else np.zeros(frequency.shape, bool)
+        kept += np.where(above, 0.0, values) ** 2
+        cut += np.where(above, values, 0.0) ** 2
+    return np.sqrt(kept), np.sqrt(cut)
+
+
 # ---------------------------------------------------------------------------
 # Weighted integrals
 # ---------------------------------------------------------------------------

@@ -7,7 +7,10 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the figure is an estimate: .noise of each configuration at
 the instant that a sample is taken, each source weighted by the transfer
 that the row's timing gives it, plus the kT/C of the sampling capacitors.
-The derivation is in the Error budget of the channel, section 3.
+The derivation is in the Error budget of the channel, section 3. The decks
+are the plain decks of benches/noise, run after the corner's header and
+netlist; numbers that one deck needs from another reach it as ngspice
+variables (-D).
 """
 
 import math
@@ -19,10 +22,12 @@ from pathlib import Path
 
 import numpy as np
 
-from readout import hierarchy, noise, runlog
+from readout import channel_post, hierarchy, noise, runlog
 
 BOLTZMANN = 1.380649e-23
 ROOT = Path(os.path.abspath(__file__)).parent.parent
+DECKS = ROOT / "benches/noise"
+LIBRARY = ROOT / "benches/lib"
 
 # Row timing: signal and reset samples of the column, opening of ota_rst
 # and opening of the hold
@@ -36,318 +41,136 @@ OTA = "xdut.xamp."
 # Nodes that ota_rst drives and that float from its opening to the hold:
 # the OTA inputs (CF switches) and the OTA's own held nodes (cascode gate
 # refresh and reset load). Each keeps the charge that reset leaves on it.
-INPUTS = ("xdut.inp", "xdut.inn")
-HELD = ("xdut.xamp.x1.g6a", "xdut.xamp.x1.g6b", "xdut.xamp.x1.g7a", "xdut.xamp.x1.g7b",
-        "xdut.xamp.x1.xda", "xdut.xamp.x1.xdb")
-ISLANDS = INPUTS + HELD
+ISLANDS = ("inp", "inn", "g6a", "g6b", "g7a", "g7b", "xda", "xdb")
+HELD = ISLANDS[2:]
 
-# Gates of the switches round the islands. An extracted core couples them to
-# the islands through its wiring, and they must keep their levels of the
-# deck, never be pinned at those of reset, which close the switches.
-SWITCH_CONTROLS = ("xdut.xamp.x1.rst_b",)
-
-# Capacitors of cr_network, by the nets that each joins
-NETWORK = {
-    "cs_p": ("xdut.xnetwork.top_p", "xdut.xnetwork.bot_p"),
-    "cs_n": ("xdut.xnetwork.top_n", "xdut.xnetwork.bot_n"),
-    "cf_p": ("xdut.inp", "xdut.outn"),
-    "cf_n": ("xdut.inn", "xdut.outp"),
-    "cos_p": ("xdut.inp", "xdut.xnetwork.cos_p"),
-    "cos_n": ("xdut.inn", "xdut.xnetwork.cos_n"),
-}
+# Switch controls, pinned at their open levels by islands.sp
+CONTROLS = ("ota_rst", "rst_b", "clear_on", "clear_off", "amp_on", "amp_off")
+RAILS = ("0", "vdd", "vddpix")
 
 # Shot noise of gate and junction leakage. In amplify it flows into the
 # floating nodes, where .noise integrates it from 1 Hz up, while the circuit
 # collects it only between the opening of ota_rst and the hold.
 LEAKAGE = ("igs", "igd", "ibs", "ibd")
 
-# Top of the .noise sweeps. Above about 1 GHz the kit's PSP models give
-# induced gate noise (igig) quasi-statically, so it keeps rising past each
-# device's transit frequency (0.1 to 1 GHz for the OTA, sink and pixel
-# devices) instead of levelling off. The fastest pole of the sampled
-# networks, a switch with CS, lies near 265 MHz.
-NOISE_TOP = 1e9
+# Top of the .noise sweeps, set in the decks. A switch's channel noise into
+# a few hundred fF is still a few nV/rtHz at 1 GHz, so a lower top loses 5
+# to 15 % of a kT/C term.
+NOISE_TOP = 20e9
+
+# The kit's PSP models give induced gate noise (igig) quasi-statically, so
+# it keeps rising past each device's transit frequency (0.1 to 1 GHz for
+# the OTA, sink and pixel devices) instead of levelling off. It alone of
+# the transistors' generators is cut at 1 GHz, and the part above is printed.
+IGIG = "igig"
+IGIG_LIMIT = 1e9
 
 # The kit's poly resistors (r3_cmc, known by their body thermal noise) stop
 # being physical at high frequency: the output density of each rhigh
-# segment of the common-mode sense rises by six orders from 250 MHz to
-# 1 GHz at ff, 85 C, 1.08 V, while every MOS device keeps falling. Their
-# generators are counted up to this frequency, where each resistor is long
-# filtered by the capacitance of its own nodes, and ngspice's totals for
-# them, which hold the rise, are not compared.
+# segment of the common-mode sense rises by orders from a few hundred MHz
+# up, while every MOS device keeps falling. Their generators are counted up
+# to this frequency, where each resistor is long filtered by the
+# capacitance of its own nodes; the run prints the rise and the part cut.
 RESISTOR = "body thermal noise"
 RESISTOR_LIMIT = 100e6
 
-# Inductor that holds a floating node at its operating voltage; above 1 Hz
-# it is an open circuit of more than 6e15 Ohm and adds no noise
-HOLDING = "1e15"
+LIMITS = {IGIG: IGIG_LIMIT, RESISTOR: RESISTOR_LIMIT}
 
-# Frequencies of the capacitance and charge probes. CHARGE_HZ lies above
-# the leakage corners of the floating nodes and below the loop's dynamics.
-CAPACITANCE_HZ = 1e6
+# Frequency of the charge and sign probes, above the leakage corners of the
+# floating nodes and below the loop's dynamics
 CHARGE_HZ = 3e4
 
-# Devices listed for each configuration, and OTA devices whose signs at the
-# two instants are measured
+# Devices listed for each configuration
 LISTED = 6
-SIGNED = 12
+
+PROBE = re.compile(r"^\s*v\(([^)]+)\)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Runs
 # ---------------------------------------------------------------------------
 
-PHASES = ("ota_rst", "samp_sig_top", "samp_sig", "samp_rst_top", "samp_rst", "amp", "hold_track", "hold_rst")
+def simulate(folder, deck, name, variables=None, netlist=True, noise_run=False):
+    """Runs a plain deck after the corner's header (and netlist) in folder.
 
-SUPPLIES = """
-vvdd      vdd      0  {vdd}
-vvddpix   vddpix   0  {vddpix}
-vvcm      vcm_src  0  {vcm} ac 1
-rvcm      vcm_src  vcm 100
-"""
-
-CHANNEL = """
-xdut col vcm hold_p hold_n ota_rst samp_sig_top samp_sig samp_rst_top samp_rst
-+ amp hold_track hold_rst vdd vddpix 0 channel
-xadc_p hold_p 0 cparasitic c=20f
-xadc_n hold_n 0 cparasitic c=20f
-"""
-
-COLUMN_SOURCE = """
-vcol col_src 0 {vddpix-1.3}
-rcol col_src line_far 5k
-xline line_far col 0 column_line
-"""
-
-# The photodiode is held by a source because its reset noise is not part
-# of the figure
-PIXEL = """
-vsel sel 0 {vddpix}
-vrstb rst_b 0 {vddpix}
-vpd pd 0 {vddpix-0.2}
-xpix pd rst_b sel line_far vddpix 0 pixel
-xline line_far col 0 column_line
-"""
-
-HELD_OUTPUT = "v(hold_p)-v(hold_n)"
-
-
-def phase_sources(high):
-    lines = []
-    for name in PHASES:
-        level = "{vdd}" if name in high else "0"
-        lines.append(f"v{name} {name}_src 0 {level}")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    return "\n".join(lines) + "\n"
-
-
-def holding(pairs):
-    """An inductor from each floating node to the node that sets its level."""
-    return "".join(f"lhold_{index} {node} {level} {HOLDING}\n" for index, (node, level) in enumerate(pairs))
-
-
-def held_at(levels, prefix="held"):
-    """Inductors that hold nodes at fixed levels."""
-    lines = []
-    for index, (node, volts) in enumerate(levels.items()):
-        lines.append(f"v{prefix}_{index} {prefix}_{index} 0 {volts:.9g}")
-        lines.append(f"l{prefix}_{index} {node} {prefix}_{index} {HOLDING}")
-    return "\n".join(lines) + "\n"
-
-
-def forced_at(levels):
-    """Ideal sources that pin nodes for a capacitance probe."""
-    return "".join(f"vforce_{index} {node} 0 {volts:.9g}\n" for index, (node, volts) in enumerate(levels.items()))
-
-
-def plates(*names):
-    """Sampling capacitor plates of cr_network: top plates to vcm, bottom plates to the column."""
-    return [(f"xdut.xnetwork.{name}", "vcm" if name.startswith("top") else "col") for name in names]
-
-
-HOLD_TO_VCM = [("hold_p", "vcm"), ("hold_n", "vcm")]
-
-
-def header(title):
-    return f"""* {title}
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {ROOT}/spice/channel.spice
-.include {ROOT}/benches/lib/column_line.spice
-.option sparse
-{SUPPLIES}"""
-
-
-def noise_deck(name, title, body, output):
-    return f"""{header(title)}
-{body}
-.noise {output} vvcm dec 20 1 {NOISE_TOP:g} 1
-.control
-set num_threads=1
-set filetype=ascii
-run
-setplot noise1
-write {name}_density.raw
-setplot noise2
-write {name}_total.raw
-print onoise_total
-.endc
-.end
-"""
-
-
-def op_deck(title, body, quantities):
-    probes = "\n".join(f"let node_{index} = {quantity}\nprint node_{index}" for index, quantity in enumerate(quantities))
-    return f"""{header(title)}
-{body}
-.control
-set num_threads=1
-op
-{probes}
-.endc
-.end
-"""
-
-
-def sweep_deck(title, body, sources, measure, frequency):
-    """One .ac point for each source in turn, the others at zero.
-
-    measure(index) gives the let lines that read the result of source index.
+    variables become ngspice variables (-D name=value). Returns the log.
     """
-    steps = ["alter vvcm acmag = 0"]
-    for index, source in enumerate(sources):
-        steps.append(f"alter {source} acmag = 1")
-        steps.append(f"ac lin 1 {frequency:g} {frequency:g}")
-        steps += measure(index)
-        steps.append(f"alter {source} acmag = 0")
-    return f"""{header(title)}
-{body}
-.control
-set num_threads=1
-{chr(10).join(steps)}
-.endc
-.end
-"""
-
-
-def capacitance_measure(source, node):
-    def lines(index):
-        ratio = f"i({source[index]}) / v({node[index]})"
-        return [f"let c_{index} = -imag({ratio}) / (2 * pi * {CAPACITANCE_HZ:g})",
-                f"let loss_{index} = abs(real({ratio})) / abs(imag({ratio}))",
-                f"print c_{index}", f"print loss_{index}"]
-    return lines
-
-
-def transfer_measure(output):
-    def lines(index):
-        return [f"let re_{index} = real({output})", f"let im_{index} = imag({output})",
-                f"print re_{index}", f"print im_{index}"]
-    return lines
-
-
-def resistor_deck(kind, length):
-    """A kit resistor on 1 pF: if it makes thermal noise, its total is kT/C."""
-    return f"""* {kind} noise check
-.include {os.environ["SIGNOFF_HEADER"]}
-.option sparse
-vin in 0 0 ac 1
-xr in out 0 {kind} w=0.5u l={length} m=1 b=0
-xc out 0 cap_cmim w=25.7u l=25.7u m=1
-.noise v(out) vin dec 20 1 100g
-.control
-set num_threads=1
-run
-setplot noise2
-print onoise_total
-.endc
-.end
-"""
-
-
-def capacitor_deck(model, parameters):
-    return f"""* capacitor value
-.include {os.environ["SIGNOFF_HEADER"]}
-vin in 0 dc 0 ac 1
-xc in 0 {model} {parameters}
-.ac lin 1 1meg 1meg
-.control
-set num_threads=1
-run
-let farad = mag(i(vin)) / (2 * pi * 1e6)
-print farad
-.endc
-.end
-"""
-
-
-def simulate(folder, name, text, noise_run=False):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    command = ["ngspice", "-b"]
+    for key, value in (variables or {}).items():
+        command += ["-D", f"{key}={value:.12g}" if isinstance(value, float) else f"{key}={value}"]
+    command.append(os.environ["SIGNOFF_HEADER"])
+    if netlist:
+        command.append(os.environ["SIGNOFF_NETLIST"])
+    command.append(str(deck))
+    environment = {**os.environ, "ROOT": str(ROOT), "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=1800)
     output = result.stdout + result.stderr
+    log = folder / f"{name}.log"
     log.write_text(output)
     if result.returncode != 0 or re.search(r"(?im)^\s*error", output):
-        raise ValueError(f"ngspice failed on {path.name}; see {log}")
+        raise ValueError(f"ngspice failed on {deck.name}; see {log}")
     if noise_run and "Using SPARSE" not in output:
-        raise ValueError(f"{path.name} did not run on the Sparse solver, which .noise needs; see {log}")
-    return runlog.values(log)
+        raise ValueError(f"{deck.name} did not run on the Sparse solver, which .noise needs; see {log}")
+    return log
 
 
-def indexed(found, prefix, count, where):
-    return runlog.require(found, [f"{prefix}_{index}" for index in range(count)], where)
+def probes(path):
+    """Every 'v(node) = number' line of a log, by node."""
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = PROBE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
 
 
-# ---------------------------------------------------------------------------
-# Netlist
-# ---------------------------------------------------------------------------
+def pinned_nodes():
+    """{name: node} of every source that islands.sp pins, islands first."""
+    nodes = {}
+    for line in (DECKS / "islands.sp").read_text().splitlines():
+        match = re.match(r"^vpin_(\w+)\s+(\S+)\s+0\s", line)
+        if match:
+            nodes[match[1]] = match[2].lower()
+    missing = [name for name in ISLANDS + CONTROLS if name not in nodes]
+    if missing:
+        raise ValueError(f"islands.sp pins no {', '.join(missing)}")
+    return nodes
+
+
+def sites():
+    """{name: (net, net)} of the test currents of noise_sites.spice."""
+    found = {}
+    for line in (LIBRARY / "noise_sites.spice").read_text().splitlines():
+        match = re.match(r"^isite_(\w+)\s+(\S+)\s+(\S+)\s", line)
+        if match:
+            found[match[1]] = (match[2].lower(), match[3].lower())
+    if not found:
+        raise ValueError("noise_sites.spice holds no test current")
+    return found
+
 
 def leaves():
+    """Devices of the channel, the pixel and the line, flat."""
     texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/channel.spice").read_text(),
-             (ROOT / "benches/lib/column_line.spice").read_text()]
-    return hierarchy.devices(CHANNEL.strip().splitlines(), hierarchy.subcircuits(*texts))
+             (LIBRARY / "column_line.spice").read_text()]
+    tops = []
+    for path in (LIBRARY / "noise_channel.spice", DECKS / "pixel.sp"):
+        tops += [line for line in path.read_text().splitlines() if line.startswith(("x", "+"))]
+    return hierarchy.devices(tops, hierarchy.subcircuits(*texts))
 
 
-def spice_number(text):
-    """A plain SPICE value, as an extracted netlist writes it (4.4e-17, 12f)."""
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.lower())
-    if not found:
-        raise ValueError(f"cannot read the value {text!r}")
-    scale = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    return float(found.group(1)) * scale[found.group(2)]
-
-
-class Capacitors:
-    """Values of the netlist's capacitors, each geometry simulated once."""
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.values = {}
-
-    def value(self, device):
-        if device.model == "c":
-            return spice_number(device.values["value"])
-        if device.model == "cap_cmim":
-            keys = ("w", "l")
-        elif device.model == "cparasitic":
-            keys = ("c",)
-        else:
-            raise ValueError(f"{device.path} is a {device.model}, not a capacitor the bench can read")
-        if device.values.get("m", "1") != "1" or any(key not in device.values for key in keys):
-            raise ValueError(f"cannot read the size of {device.path}")
-        parameters = " ".join(f"{key}={device.values[key]}" for key in keys)
-        key = (device.model, parameters)
-        if key not in self.values:
-            found = simulate(self.folder, f"cap_{len(self.values)}", capacitor_deck(device.model, parameters))
-            self.values[key] = runlog.require(found, ["farad"])[0]
-        return self.values[key]
-
-    def between(self, devices, first, second):
-        found = [device for device, other in hierarchy.capacitors_at(first, devices) if other == second]
-        if not found:
-            raise ValueError(f"no capacitor between {first} and {second}")
-        return sum(self.value(device) for device in found)
+def pinned_in_full(nodes, devices):
+    """Fails unless every capacitor and gate on an island ends on a pinned node or a rail."""
+    allowed = set(nodes.values()) | set(RAILS)
+    for name in ISLANDS:
+        island = nodes[name]
+        others = {other for _, other in hierarchy.capacitors_at(island, devices)}
+        for device in devices:
+            if device.model.startswith("sg13_") and device.nets[1] == island:
+                others |= set(device.nets)
+        loose = sorted(others - allowed)
+        if loose:
+            raise ValueError(f"islands.sp does not pin {', '.join(loose)}, a neighbour of {island}")
 
 
 # ---------------------------------------------------------------------------
@@ -357,16 +180,20 @@ class Capacitors:
 def spectra(folder, name, leave_out=()):
     """Densities and totals of one .noise run, by device.
 
-    Returns (frequency, density, totals, left): density is what the
-    weighting uses, totals are ngspice's own integrals over the whole band
-    (for the kit's resistors, our own up to RESISTOR_LIMIT), and generators
-    named in leave_out are in neither and come back in left as densities of
-    their own.
+    Returns (frequency, density, totals, left, limited): density is what
+    the weighting uses, with induced gate noise dropped above IGIG_LIMIT
+    and the kit's resistors above RESISTOR_LIMIT; totals are our integrals
+    of those densities over the whole sweep; generators named in leave_out
+    are in neither and come back in left as densities of their own;
+    limited holds, by generator and device, the whole densities of the
+    generators that LIMITS cuts, so that what was dropped can be printed.
     """
     names, table = noise.read_raw(folder / f"{name}_density.raw")
     if names[0] != "frequency":
         raise ValueError(f"{name}_density.raw does not start with frequency")
     frequency = table[:, 0]
+    if frequency[-1] < 0.99 * NOISE_TOP:
+        raise ValueError(f"{name}_density.raw ends at {frequency[-1]:.3g} Hz, short of {NOISE_TOP:.3g} Hz")
     generators = noise.generator_spectra(names, table, "onoise_", "onoise_spectrum")
 
     # ngspice writes the scalars of the integrated plot as v(name)
@@ -376,31 +203,51 @@ def spectra(folder, name, leave_out=()):
     if set(generators) != set(integrated):
         raise ValueError(f"{name}: the density and total plots list different devices")
 
-    density, totals, left = {}, {}, {}
-    for device in generators:
-        totals[device] = math.sqrt(sum(float(value[0]) ** 2 for generator, value in integrated[device].items()
-                                       if generator not in leave_out))
+    # Over the whole sweep and with nothing cut, our integral must agree
+    # with ngspice's own for every transistor that counts, that is above
+    # 1% of the largest one
+    whole = {device: math.sqrt(sum(float(value[0]) ** 2 for generator, value in integrated[device].items()
+                                   if generator not in leave_out))
+             for device in generators}
+    counts = max(1e-7, 0.01 * max(whole.values(), default=0.0))
 
-    # Our integral must agree with ngspice's own for every transistor that
-    # counts, that is above 1% of the largest one
-    counts = max(1e-7, 0.01 * max(totals.values(), default=0.0))
-    above = frequency > RESISTOR_LIMIT
+    density, totals, left = {}, {}, {}
+    limited = {generator: {} for generator in LIMITS}
     for device, parts in generators.items():
         kept = {generator: values for generator, values in parts.items() if generator not in leave_out}
-        full = np.sqrt(sum(values ** 2 for values in kept.values())) if kept else np.zeros_like(frequency)
-        if RESISTOR in parts:
-            kept = {generator: np.where(above, 0.0, values) for generator, values in kept.items()}
-            totals[device] = noise.single(frequency, np.sqrt(sum(values ** 2 for values in kept.values())))
-        else:
-            own = noise.single(frequency, full)
-            if totals[device] > counts and abs(own - totals[device]) > 0.03 * totals[device]:
-                raise ValueError(f"{name}: {device} integrates to {own:.4g}, ngspice gives {totals[device]:.4g}")
-
-        density[device] = np.sqrt(sum(values ** 2 for values in kept.values())) if kept else np.zeros_like(frequency)
+        if RESISTOR not in parts and whole[device] > counts:
+            own = noise.single(frequency, np.sqrt(sum(values ** 2 for values in kept.values())))
+            if abs(own - whole[device]) > 0.03 * whole[device]:
+                raise ValueError(f"{name}: {device} integrates to {own:.4g}, ngspice gives {whole[device]:.4g}")
+        density[device], _ = noise.band_limited(frequency, kept, LIMITS)
+        totals[device] = noise.single(frequency, density[device])
+        for generator in LIMITS:
+            if generator in kept:
+                limited[generator][device] = kept[generator]
         dropped = [values for generator, values in parts.items() if generator in leave_out]
         if dropped:
             left[device] = np.sqrt(sum(values ** 2 for values in dropped))
-    return frequency, density, totals, left
+    return frequency, density, totals, left, limited
+
+
+def cut_size(frequency, densities, limit):
+    """rms of the densities above limit, where the weighting drops them."""
+    above = frequency >= limit
+    return root_sum(noise.single(frequency[above], values[above]) for values in densities.values())
+
+
+def resistor_rise(frequency, densities):
+    """Largest rise of a resistor's density above RESISTOR_LIMIT over its density there.
+
+    A resistor filtered by the capacitance of its own nodes can only fall
+    above the limit, so any rise is the model's and the reason for the cut.
+    """
+    at_limit = int(np.searchsorted(frequency, RESISTOR_LIMIT))
+    if at_limit + 1 >= len(frequency):
+        raise ValueError("the sweep ends below the resistor limit")
+    rises = [float(np.max(values[at_limit + 1:]) / values[at_limit])
+             for values in densities.values() if values[at_limit] > 0]
+    return max(rises, default=0.0)
 
 
 def grouped(contributions, devices):
@@ -447,137 +294,101 @@ def root_sum(values):
 # Steps
 # ---------------------------------------------------------------------------
 
-def resistor_check(folder, kt):
-    """Ratio of each kit resistor's noise on 1 pF to kT/C."""
-    capacitor = runlog.require(simulate(folder, "cap_check", capacitor_deck("cap_cmim", "w=25.7u l=25.7u")),
-                               ["farad"])[0]
-    ratios = {}
-    for kind, length in (("rhigh", "20u"), ("rppd", "100u")):
-        found = simulate(folder, f"resistor_{kind}", resistor_deck(kind, length), noise_run=True)
-        ratios[kind] = runlog.require(found, ["onoise_total"])[0] / math.sqrt(kt / capacitor)
+def integration_check(folder, kt):
+    """Ratio to kT/C of each kit resistor on 1 pF and of a closed switch on about CS.
+
+    The resistors are integrated by ngspice; the switch by this bench's own
+    spectra and limits, so that it tests the integration that the channel's
+    figures use.
+    """
+    found = runlog.values(simulate(folder, DECKS / "checks.sp", "checks", netlist=False, noise_run=True))
+    large, small, rhigh, rppd = runlog.require(found, ["farad_large", "farad_cs", "rhigh_total", "rppd_total"],
+                                              "checks.log")
+    ratios = {"rhigh": rhigh / math.sqrt(kt / large), "rppd": rppd / math.sqrt(kt / large)}
+    for kind in ("rhigh", "rppd"):
         if abs(ratios[kind] - 1) > 0.05:
             raise ValueError(f"{kind} gives {ratios[kind]:.3f} of its kT/C, so .noise cannot be trusted")
+    _, _, totals, _, _ = spectra(folder, "switch")
+    ratios["switch"] = root_sum(totals.values()) / math.sqrt(kt / small)
     return ratios
 
 
-def gate_devices(island, devices):
-    """Kit MOS devices whose gate is on island."""
-    return [device for device in devices if device.model.startswith("sg13_") and device.nets[1] == island]
+def reset_levels(folder, nodes):
+    """Levels of the islands and of their neighbours at the end of reset."""
+    found = probes(simulate(folder, DECKS / "reset.sp", "reset_levels"))
+    levels = {}
+    for name, node in nodes.items():
+        if name in CONTROLS:
+            continue
+        if node not in found:
+            raise ValueError(f"reset_levels.log lacks v({node})")
+        levels[name] = found[node]
+    return levels
 
 
-GATE_CAPACITANCES = ("cgs", "cgd", "cgb", "cgsol", "cgdol")
-
-
-def amplify_network(levels):
-    """The amplify configuration, the OTA's held nodes at the levels that reset left."""
-    return (phase_sources({"amp", "hold_track"}) + COLUMN_SOURCE + CHANNEL
-            + held_at({node: levels[node] for node in HELD})
-            + holding([("xdut.inp", "xdut.outn"), ("xdut.inn", "xdut.outp")] + plates("bot_p", "bot_n")))
-
-
-def island_charges(folder, devices, capacitors, reset_body):
-    """Each floating node's capacitors, total capacitance and charge gain.
-
-    Returns the node levels at the end of reset and {island: (total farad,
-    [(farad, other node)], gain)}, where the gain is the held output, in
-    volts, for each coulomb left on the island. The capacitors are those of
-    the netlist and the gate capacitances of the devices whose gate is on
-    the island; the rest of the island's capacitance goes to ground.
-    """
-    neighbours = {}
-    gates = {}
-    for island in ISLANDS:
-        neighbours[island] = [(capacitors.value(device), other)
-                              for device, other in hierarchy.capacitors_at(island, devices)]
-        gates[island] = gate_devices(island, devices)
-        if not neighbours[island] and not gates[island]:
-            raise ValueError(f"no capacitor on {island}")
-
-    # Levels and gate capacitances at the end of reset
-    probes = [f"@n.{device.path}.n{device.model}[{name}]"
-              for island in ISLANDS for device in gates[island] for name in GATE_CAPACITANCES]
-    terminals = {net for island in ISLANDS for device in gates[island] for net in device.nets}
-    controls = set(PHASES) | {hierarchy.resolve(node, devices) for node in SWITCH_CONTROLS}
-    others = sorted(({other for pairs in neighbours.values() for _, other in pairs} | terminals)
-                    - set(ISLANDS) - {"0", "vdd", "vddpix"} - controls)
-    nodes = list(ISLANDS) + others
-    found = simulate(folder, "reset_op", op_deck("operating point at the end of reset", reset_body,
-                                                 [f"v({node})" for node in nodes] + probes))
-    values = indexed(found, "node", len(nodes) + len(probes), "reset_op.log")
-    levels = dict(zip(nodes, values[:len(nodes)]))
-    farads = iter(values[len(nodes):])
-    for island in ISLANDS:
-        for device in gates[island]:
-            cgs, cgd, cgb, source_overlap, drain_overlap = (next(farads) for _ in GATE_CAPACITANCES)
-            drain, _, source, bulk = device.nets
-            neighbours[island] += [(cgs + source_overlap, source), (cgd + drain_overlap, drain), (cgb, bulk)]
-
-    # Capacitance of each island with everything round it pinned
-    drives = [f"vdrive_{index}" for index in range(len(ISLANDS))]
-    body = (phase_sources(set()) + COLUMN_SOURCE + CHANNEL
-            + "".join(f"{drive} {island} 0 dc {levels[island]:.9g} ac 0\n" for drive, island in zip(drives, ISLANDS))
-            + forced_at({node: levels[node] for node in others})
-            + holding(plates("top_p", "top_n", "bot_p", "bot_n") + HOLD_TO_VCM))
-    found = simulate(folder, "island_capacitance", sweep_deck(
-        "capacitance of the floating nodes", body, drives, capacitance_measure(drives, ISLANDS), CAPACITANCE_HZ))
-    totals = indexed(found, "c", len(ISLANDS), "island_capacitance.log")
-    losses = indexed(found, "loss", len(ISLANDS), "island_capacitance.log")
-    for island, total, loss in zip(ISLANDS, totals, losses):
-        if loss > 0.1 or total < sum(farad for farad, _ in neighbours[island]) * 0.99:
-            raise ValueError(f"{island} does not read as a capacitance ({total:.4g} F, loss {loss:.3g})")
-
-    # Held output for a charge on each island, in amplify
-    sources = [f"iisland_{index}" for index in range(len(ISLANDS))]
-    body = amplify_network(levels) + "".join(f"{source} 0 {island} dc 0 ac 0\n"
-                                             for source, island in zip(sources, ISLANDS))
-    found = simulate(folder, "island_gain", sweep_deck(
-        "held output for a charge on each floating node", body, sources, transfer_measure(HELD_OUTPUT), CHARGE_HZ))
-    real = indexed(found, "re", len(ISLANDS), "island_gain.log")
-    imaginary = indexed(found, "im", len(ISLANDS), "island_gain.log")
-
+def island_charges(folder, nodes, levels):
+    """{island: {name: farad}}, the charge on each island for a volt on each pinned node."""
+    variables = {f"level_{name}": value for name, value in levels.items()}
+    found = runlog.values(simulate(folder, DECKS / "islands.sp", "islands", variables))
+    currents = runlog.require(found, [f"control_{name}" for name in CONTROLS], "islands.log")
+    if max(abs(value) for value in currents) > 1e-6:
+        raise ValueError("a switch control of islands.sp is held away from its own level")
     charges = {}
+    for island in ISLANDS:
+        names = list(nodes)
+        charges[island] = dict(zip(names, runlog.require(found, [f"q_{island}_{name}" for name in names],
+                                                          "islands.log")))
+        total = charges[island][island]
+        loss = abs(runlog.require(found, [f"loss_{island}_{island}"], "islands.log")[0])
+        if not total > 0 or loss > 0.1 * total:
+            raise ValueError(f"{nodes[island]} does not read as a capacitance ({total:.4g} F, loss {loss:.3g})")
+    return charges
+
+
+def charge_gains(found):
+    """Held output in volts for each coulomb on each island, from the amplify run.
+
+    A charge settles to a step at the output, so the transfer from a
+    current is that of an integrator, -j G / omega.
+    """
+    real = runlog.require(found, [f"gain_re_{island}" for island in ISLANDS], "amplify.log")
+    imaginary = runlog.require(found, [f"gain_im_{island}" for island in ISLANDS], "amplify.log")
     largest = max(abs(value) for value in imaginary)
-    for island, total, re_part, im_part in zip(ISLANDS, totals, real, imaginary):
-        # A charge settles to a step at the output, so the transfer from a
-        # current is that of an integrator, -j G / omega
+    gains = {}
+    for island, re_part, im_part in zip(ISLANDS, real, imaginary):
         if abs(re_part) > 0.1 * abs(im_part) and abs(re_part) > 1e-3 * largest:
             raise ValueError(f"{island} does not integrate at {CHARGE_HZ:g} Hz")
-        charges[island] = (total, neighbours[island], -im_part * 2 * math.pi * CHARGE_HZ)
-    return levels, charges
+        gains[island] = -im_part * 2 * math.pi * CHARGE_HZ
+    return gains
 
 
-def charge_probe(charges):
-    """A B source whose voltage is the held output that the islands' charges will give."""
-    weights = {}
-    for island, (total, pairs, gain) in charges.items():
-        weights[island] = weights.get(island, 0.0) + gain * total
-        for farad, other in pairs:
-            if other != "0":
-                weights[other] = weights.get(other, 0.0) - gain * farad
-    terms = " + ".join(f"({weight:.9e})*v({hierarchy.node_pattern(node)})" for node, weight in sorted(weights.items()))
-    return f"bcharge charge 0 v = {terms}\n"
+def probe_weights(charges, gains, nodes):
+    """Weight of each pinned node in the held output that the islands' charges give."""
+    return {name: sum(gains[island] * charges[island][name] for island in ISLANDS) for name in nodes}
 
 
-def signs(folder, devices, candidates, reset_body, amplify_body):
-    """+1 or -1 for each device: whether it reaches the held output with the
-    same or the opposite sign through the reset state and through amplify.
+def site_signs(reset_found, amplify_found, devices):
+    """+1 or -1 for each device on a test site: whether it reaches the held
+    output with the same or the opposite sign at the reset and hold instants."""
+    signs = {}
+    for name, nets in sites().items():
+        early, late = runlog.require(reset_found, [f"site_{name}"], "reset.log")[0], \
+            runlog.require(amplify_found, [f"site_{name}"], "amplify.log")[0]
+        sign = -1 if early * late < 0 else 1
+        for device in devices:
+            if device.model.startswith("sg13_") and {device.nets[0], device.nets[2]} == set(nets):
+                signs[device.path] = sign
+    return signs
 
-    A current across the device's channel (drain to source, or end to end)
-    stands for its noise, probed at CHARGE_HZ.
+
+def transistor_gain(folder):
+    """Double-sampled gain of the channel, read by the gain bench's own deck.
+
+    The deck runs as it is, after the corner's header and netlist, so that
+    the noise is referred to the column by the gain of the same netlist.
     """
-    sources, lines = [], []
-    for index, path in enumerate(candidates):
-        device = hierarchy.find(path, devices)
-        ends = (device.nets[0], device.nets[2]) if device.model.startswith("sg13_") else device.nets[:2]
-        sources.append(f"iinject_{index}")
-        lines.append(f"iinject_{index} {ends[0]} {ends[1]} dc 0 ac 0\n")
-    parts = {}
-    for label, body, output in (("reset", reset_body, "v(charge)"), ("amplify", amplify_body, HELD_OUTPUT)):
-        found = simulate(folder, f"sign_{label}", sweep_deck(
-            f"device transfers in {label}", body + "".join(lines), sources, transfer_measure(output), CHARGE_HZ))
-        parts[label] = indexed(found, "re", len(sources), f"sign_{label}.log")
-    return {path: (-1 if early * late < 0 else 1)
-            for path, early, late in zip(candidates, parts["reset"], parts["amplify"])}
+    found = runlog.values(simulate(folder, ROOT / "benches/gain.sp", "gain"))
+    return channel_post.figures(found, reads=2, power=False)["gain"]
 
 
 # ---------------------------------------------------------------------------
@@ -588,89 +399,84 @@ def main():
     try:
         folder = runlog.run_folder()
         kt = BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
-        ratios = resistor_check(folder, kt)
+        ratios = integration_check(folder, kt)
+        gain = transistor_gain(folder)
 
-        # Capacitors of the netlist; an extracted core names its inner nodes
-        # flat
+        # Islands, their neighbours and what each coulomb on them gives
+        nodes = pinned_nodes()
         devices = leaves()
-        global HELD, ISLANDS
-        HELD = tuple(hierarchy.resolve(node, devices) for node in HELD)
-        ISLANDS = INPUTS + HELD
-        capacitors = Capacitors(folder)
-        network = {name: capacitors.between(devices, *nets) for name, nets in NETWORK.items()}
-        gain = (network["cs_p"] + network["cs_n"]) / (network["cf_p"] + network["cf_n"])
+        pinned_in_full(nodes, devices)
+        levels = reset_levels(folder, nodes)
+        charges = island_charges(folder, nodes, levels)
+        held = {f"level_{name}": levels[name] for name in HELD}
+        amplify_found = runlog.values(simulate(folder, DECKS / "amplify.sp", "amplify", held, noise_run=True))
+        gains = charge_gains(amplify_found)
 
-        # Configurations at the opening of ota_rst and of the hold
-        reset_body = (phase_sources({"ota_rst", "samp_rst"}) + COLUMN_SOURCE + CHANNEL
-                      + holding(plates("top_p", "top_n", "bot_p") + HOLD_TO_VCM))
-        levels, charges = island_charges(folder, devices, capacitors, reset_body)
-        amplify_body = amplify_network(levels)
+        # Reset: the held output that the charges left on the islands will give
+        weights = {f"w_{name}": value for name, value in probe_weights(charges, gains, nodes).items()}
+        reset_found = runlog.values(simulate(folder, DECKS / "reset.sp", "reset", {"weighted": "1", **weights},
+                                             noise_run=True))
+        signed = site_signs(reset_found, amplify_found, devices)
 
-        # Capacitance on each top plate as its switch opens, bottom plate on the column
-        tops = ("xdut.xnetwork.top_p", "xdut.xnetwork.top_n")
-        drives = ["vdrive_p", "vdrive_n"]
-        body = (phase_sources({"ota_rst", "samp_sig", "samp_rst"}) + "vcolumn col 0 {vddpix-1.3}\n" + CHANNEL
-                + "".join(f"{drive} {top} 0 dc {{vcm}} ac 0\n" for drive, top in zip(drives, tops))
-                + holding(HOLD_TO_VCM))
-        found = simulate(folder, "top_capacitance", sweep_deck(
-            "top plate capacitance", body, drives, capacitance_measure(drives, tops), CAPACITANCE_HZ))
-        top_farad = indexed(found, "c", 2, "top_capacitance.log")
-        if max(indexed(found, "loss", 2, "top_capacitance.log")) > 0.1:
+        # Top plates as their switches open
+        found = runlog.values(simulate(folder, DECKS / "top_plates.sp", "top_plates"))
+        top_farad = runlog.require(found, ["top_p", "top_n"], "top_plates.log")
+        if max(runlog.require(found, ["top_loss_p", "top_loss_n"], "top_plates.log")) > 0.1:
             raise ValueError("a top plate does not read as a capacitance")
 
-        # kT/C of the two top-plate samples, as charge on CS referred to the column
-        ktc = math.sqrt(kt * top_farad[0] / network["cs_p"] ** 2 + kt * top_farad[1] / network["cs_n"] ** 2)
+        # kT/C of the two top-plate samples, as charge on the summing nodes
+        # referred to the column
+        ktc = math.sqrt(kt * top_farad[0] * gains["inp"] ** 2 + kt * top_farad[1] * gains["inn"] ** 2) / gain
 
         # Pixel and sink line, seen at the signal and reset samples
-        body = (phase_sources({"ota_rst", "samp_sig", "samp_sig_top"}) + PIXEL + CHANNEL
-                + holding(plates("top_n", "bot_n") + HOLD_TO_VCM))
-        simulate(folder, "pixel", noise_deck("pixel", "pixel and column noise", body,
-                                             "v(xdut.xnetwork.bot_p,xdut.xnetwork.top_p)"), noise_run=True)
-        frequency, density, totals, _ = spectra(folder, "pixel")
+        simulate(folder, DECKS / "pixel.sp", "pixel", noise_run=True)
+        frequency, density, totals, _, pixel_cut = spectra(folder, "pixel")
         pixel = {device: (noise.double_sampled(frequency, values, SIGNAL_TO_RESET), totals[device])
                  for device, values in density.items() if device.startswith(PIXEL_LINE)}
         if not any(device.startswith("xpix.") for device in pixel):
             raise ValueError("the pixel deck shows no pixel device")
 
-        # Reset: the held output that the charges left on the islands will give
-        probe = charge_probe(charges)
-        simulate(folder, "reset", noise_deck("reset", "reset network noise", reset_body + probe, "v(charge)"),
-                 noise_run=True)
-        reset_frequency, reset_density, reset_totals, _ = spectra(folder, "reset")
-
-        # Amplify: OTA and hold at the opening of hold_track
-        simulate(folder, "amplify", noise_deck("amplify", "amplify network noise", amplify_body, "v(hold_p,hold_n)"),
-                 noise_run=True)
-        amplify_frequency, amplify_density, amplify_totals, leakage = spectra(folder, "amplify", LEAKAGE)
+        reset_frequency, reset_density, reset_totals, _, reset_cut = spectra(folder, "reset")
+        amplify_frequency, amplify_density, amplify_totals, leakage, amplify_cut = spectra(folder, "amplify",
+                                                                                            LEAKAGE)
         if not np.array_equal(reset_frequency, amplify_frequency):
             raise ValueError("the reset and amplify runs have different frequencies")
 
-        # Signs of the OTA devices that reach the output at both instants
-        both = [device for device in set(reset_density) & set(amplify_density) if device.startswith(OTA)]
-        strength = {device: min(noise.single(reset_frequency, reset_density[device]),
-                                noise.single(reset_frequency, amplify_density[device])) for device in both}
-        candidates = sorted(both, key=strength.get, reverse=True)[:SIGNED]
-        signed = signs(folder, devices, candidates, reset_body + probe, amplify_body)
-
-        # Devices whose sign was not measured count as independent at the two
-        # instants. Leakage into the floating nodes counts only from the
-        # opening of ota_rst to the hold.
+        # A device off the test sites takes the worse of the two signs.
+        # Leakage into the floating nodes counts only from the opening of
+        # ota_rst to the hold.
         silent = np.zeros_like(reset_frequency)
         amplifier = {}
         for device in set(reset_density) | set(amplify_density):
             first = reset_density.get(device, silent)
             second = amplify_density.get(device, silent)
-            weighted = noise.two_instant(reset_frequency, first, second, RESET_TO_HOLD, signed.get(device, 0))
+            if device not in reset_density or device not in amplify_density:
+                weighted = noise.two_instant(reset_frequency, first, second, RESET_TO_HOLD, 0)
+            elif device in signed:
+                weighted = noise.two_instant(reset_frequency, first, second, RESET_TO_HOLD, signed[device])
+            else:
+                weighted = max(noise.two_instant(reset_frequency, first, second, RESET_TO_HOLD, sign)
+                               for sign in (-1, 1))
             if device in leakage:
                 weighted = math.hypot(weighted, noise.double_sampled(reset_frequency, leakage[device], RESET_TO_HOLD))
             unweighted = math.hypot(reset_totals.get(device, 0.0), amplify_totals.get(device, 0.0))
             amplifier[device] = (weighted / gain, unweighted / gain)
 
         # Coefficients of the summing node alone, for the record
-        feedback = (network["cf_p"] + network["cf_n"]) / 2
-        open_farad = (charges["xdut.inp"][0] + charges["xdut.inn"][0]) / 2
+        feedback = -(charges["inp"]["outn"] + charges["inn"]["outp"]) / 2
+        offset = -(charges["inp"]["cos_p"] + charges["inn"]["cos_n"]) / 2
+        open_farad = (charges["inp"]["inp"] + charges["inn"]["inn"]) / 2
         reset_coefficient, hold_coefficient = noise.charge_coefficients(
             open_farad, open_farad + sum(top_farad) / 2, feedback)
+
+        # What the limits dropped, referred to the column
+        dropped = {}
+        runs = (("pixel", frequency, pixel_cut, 1.0), ("reset", reset_frequency, reset_cut, gain),
+                ("amplify", amplify_frequency, amplify_cut, gain))
+        for label, run_frequency, cut, scale in runs:
+            dropped[f"{label}_igig_cut_uv"] = cut_size(run_frequency, cut[IGIG], IGIG_LIMIT) / scale * 1e6
+            dropped[f"{label}_resistor_cut_uv"] = cut_size(run_frequency, cut[RESISTOR], RESISTOR_LIMIT) / scale * 1e6
+        rise = max(resistor_rise(run_frequency, cut[RESISTOR]) for _, run_frequency, cut, _ in runs)
     except (KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"noise_bench: {error}", file=sys.stderr)
         return 1
@@ -687,20 +493,20 @@ def main():
     lines = [
         f"resistor_noise_ratio = {ratios['rhigh']:.4g}",
         f"rppd_noise_ratio = {ratios['rppd']:.4g}",
-        f"cs_ff = {(network['cs_p'] + network['cs_n']) / 2 * 1e15:.4g}",
+        f"switch_ktc_ratio = {ratios['switch']:.4g}",
+        f"gain = {gain:.5g}",
         f"cf_ff = {feedback * 1e15:.4g}",
-        f"cos_ff = {(network['cos_p'] + network['cos_n']) / 2 * 1e15:.4g}",
-        f"cin_ff = {(open_farad - feedback - (network['cos_p'] + network['cos_n']) / 2) * 1e15:.4g}",
+        f"cos_ff = {offset * 1e15:.4g}",
+        f"cin_ff = {(open_farad - feedback - offset) * 1e15:.4g}",
         f"ctop_ff = {sum(top_farad) / 2 * 1e15:.4g}",
-        f"gain = {gain:.4g}",
         f"coefficient_a = {reset_coefficient:.4g}",
         f"coefficient_b = {hold_coefficient:.4g}",
     ]
-    for island, (total_farad, _, charge_gain) in charges.items():
-        label = island.split(".")[-1]
-        lines.append(f"island_{label}_ff = {total_farad * 1e15:.4g}")
-        lines.append(f"island_{label}_v_per_pc = {charge_gain * 1e-12:.4g}")
-    lines += [f"sign_{device.replace('.', '_')} = {sign}" for device, sign in sorted(signed.items())]
+    for island in ISLANDS:
+        lines.append(f"island_{island}_ff = {charges[island][island] * 1e15:.4g}")
+        lines.append(f"island_{island}_v_per_pc = {gains[island] * 1e-12:.4g}")
+    lines += [f"{name} = {value:.4g}" for name, value in dropped.items()]
+    lines.append(f"resistor_rise = {rise:.4g}")
     lines += [
         f"ktc_uv = {ktc_uv:.4g}",
         f"pixel_uv = {pixel_uv:.4g}",

@@ -188,3 +188,28 @@ def test_charge_coefficients():
 def test_charge_coefficients_rejects(values):
     with pytest.raises(ValueError):
         noise.charge_coefficients(*values)
+
+
+# ---------------------------------------------------------------------------
+# Band limits
+# ---------------------------------------------------------------------------
+
+def test_band_limited_cuts_one_generator_above_its_limit():
+    frequency = np.array([1e8, 5e8, 2e9, 1e10])
+    gate = np.array([1.0, 2.0, 3.0, 4.0])
+    channel = np.array([2.0, 2.0, 2.0, 2.0])
+    kept, cut = noise.band_limited(frequency, {"igig": gate, "idid": channel}, {"igig": 1e9})
+    assert np.allclose(kept, [math.hypot(1, 2), math.hypot(2, 2), 2.0, 2.0])
+    assert np.allclose(cut, [0.0, 0.0, 3.0, 4.0])
+
+
+def test_band_limited_keeps_all_without_limits():
+    frequency = np.array([1.0, 10.0])
+    kept, cut = noise.band_limited(frequency, {"thermal": np.array([3.0, 4.0])}, {})
+    assert np.allclose(kept, [3.0, 4.0])
+    assert np.allclose(cut, 0.0)
+
+
+def test_band_limited_rejects_ragged():
+    with pytest.raises(ValueError):
+        noise.band_limited(np.array([1.0, 10.0]), {"thermal": np.array([3.0])}, {})
