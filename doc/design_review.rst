@@ -288,3 +288,34 @@ listed below.
      - low
      - All three changed together; the flow runs again in CI.
      - Rows sequencer_bench and flow_setup.
+
+4. Findings on the channel with its drawn core
+==============================================
+
+The channel with its drawn and extracted core was reviewed by reading and
+by runs on the extracted core. The findings that a bench now covers are
+listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T3
+     - From the switch sizes alone, the refresh switches M10 to M13 would
+       put about 13 mV on g7 when ota_rst opens, and the g6 island would
+       refresh with a time constant of 0.23 to 0.46 us against a 620 ns
+       window. Bench ota_op holds the gates with inductors, so neither was
+       measured.
+     - medium
+     - None yet; the refresh switches are unchanged. On the extracted core
+       the gates fall 38.8 to 70.0 mV with the folding nodes when ota_rst
+       opens, and take 191.6 to 283.7 ns to come within 1 mV after
+       amplify (Design failures met, note 36).
+     - Bench refresh; rows refresh_injection and refresh_time at every
+       corner, refresh_injection_low_supply and refresh_time_low_supply
+       at vdd 1.08 V; signoff/pending.

@@ -396,3 +396,82 @@ without the slip), the model's gain rose to 2.152 and the transistor read's
 to 2.144, so the model followed the slip to within 0.39 %. That is past the
 0.3 % of model_agreement: a one-sided model does not hold every term of a
 network whose two halves differ, which the drawn network's do not.
+
+36. Cascode-gate step and refresh time
+======================================
+
+The refresh bench reads the four cascode gates in transient on the
+extracted core, through a dark, a full-scale and a dark row. When ota_rst
+opens, the gates fall by 39 to 70 mV within 15 ns, against 2 mV for the row
+refresh_injection and the 13 mV that the switch sizes alone suggested
+(Design review of the channel, finding T3). The
+folding nodes fall by as much at the same instant and then ring in common
+mode through cycle 31: at tt the gates were 3 mV low 5 ns after the edge,
+56 mV low at 15 ns and 45 mV low at 20 ns. With the eight refresh switches
+tied on, in an otherwise identical run at tt, the gates fell 16 mV and the
+folding nodes 21 mV, so the opening of the refresh switches adds about
+40 mV to what the opening of the reset itself moves.
+
+After amplify the gates take 192 to 284 ns to come within 1 mV of their
+refreshed level, against 124 ns. They return together with the folding
+nodes, which they follow through Cff and which take 163 to 231 ns
+themselves. The replica levels vb6 and vb7 are pulled too, because the
+closing switches share the gates' displacement with them (at tt they rose
+21 and 29 mV within 5 ns of the edge), and take 87 to 172 ns to return. In
+1 us rows the next row's first sampling edge comes 140 ns after amplify
+ends and kicks the gates by 2 to 3 mV, so the bench stretches its rows to
+1.5 us to time the refresh alone.
+
+The figures below are from ``signoff sim`` of the bench refresh (extracted
+OTA core, other cells schematic). Each time is the slowest node of its
+group over the two amplify phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 14 14 14 14 14
+
+   * - Corner
+     - vdd (V)
+     - Gate step (mV)
+     - Folding-node step (mV)
+     - Gate refresh (ns)
+     - Folding nodes (ns)
+     - vb6, vb7 (ns)
+   * - tt
+     - 1.20
+     - 56.3
+     - 59.4
+     - 210.9
+     - 176.6
+     - 123.3
+   * - tt
+     - 1.08
+     - 47.1
+     - 49.2
+     - 191.6
+     - 162.8
+     - 123.3
+   * - ss_cold
+     - 1.08
+     - 38.8
+     - 39.1
+     - 208.9
+     - 230.7
+     - 171.5
+   * - ff_hot
+     - 1.32
+     - 70.0
+     - 68.1
+     - 283.7
+     - 229.5
+     - 131.2
+   * - ff_hot
+     - 1.08
+     - 46.6
+     - 46.4
+     - 253.4
+     - 201.1
+     - 87.0
+
+The refresh switches are unchanged, and the four rows are listed in
+signoff/pending.

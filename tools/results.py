@@ -30,6 +30,7 @@ SOURCES = {
     "loop":      EXTRACTED,
     "startup":   EXTRACTED,
     "noise":     EXTRACTED,
+    "refresh":   EXTRACTED,
     "ota_op":    "schematic",
     "equations": "schematic",
     "cmloop":    "schematic",
