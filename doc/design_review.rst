@@ -294,7 +294,8 @@ listed below.
 
 The channel with its drawn and extracted core was reviewed by reading and
 by runs on the extracted core. The findings that a bench now covers are
-listed below with what was done.
+listed below with what was done. T4, T6 and T7 concern the model, the hold
+and the open beam and are not yet answered.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +306,28 @@ listed below with what was done.
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The noise row was met at 299.0 uV at ff_hot only because the sweeps
+       ended at 1 GHz. The output was referred by CS/CF, and devices whose
+       sign was not measured counted as independent.
+     - high
+     - Every generator is integrated to 20 GHz except igig, cut at 1 GHz,
+       and the part cut is printed. The figures are referred by the
+       transistor gain from the gain bench's deck, and a device off the
+       eighteen test sites takes the worse sign. The decks are plain decks
+       in benches/noise. The sound figure is 304.8 uV at ff_hot and
+       290.9 uV at tt (Design failures met, note 36).
+     - Row noise_integration (a closed switch on cap_cmim within 2% of
+       kT/C); row noise, listed in signoff/pending until the plan of
+       section 5 is built; tests/test_noise.py and
+       tests/test_noise_bench.py.
+   * - T2
+     - At ff, 85 C and 1.08 V the PMOS stack leaves M7b in triode and
+       settling takes 335.7 ns, and the only lever tried costs noise.
+     - high
+     - Planned in section 5 and reviewed there; not yet built.
+     - Rows settling_low_supply and noise, listed in signoff/pending; row
+       gain_error_low_supply (gain bench at vdd 1.08 V, every corner).
    * - T3
      - From the switch sizes alone, the refresh switches M10 to M13 would
        put about 13 mV on g7 when ota_rst opens, and the g6 island would
@@ -315,7 +338,95 @@ listed below with what was done.
      - None yet; the refresh switches are unchanged. On the extracted core
        the gates fall 38.8 to 70.0 mV with the folding nodes when ota_rst
        opens, and take 191.6 to 283.7 ns to come within 1 mV after
-       amplify (Design failures met, note 36).
+       amplify (Design failures met, note 37).
      - Bench refresh; rows refresh_injection and refresh_time at every
        corner, refresh_injection_low_supply and refresh_time_low_supply
        at vdd 1.08 V; signoff/pending.
+
+5. Plan for the OTA's current and the capacitor scale
+=====================================================
+
+The figures in this section are estimates by hand from the bench noise at
+tt and ff_hot, 85 C (extracted core, runs outside CI of the bench as
+committed with this plan) and from the operating points of bench ota_op
+(schematic subcells). Nothing in it is built yet.
+
+5.1 Where the noise is
+----------------------
+
+At ff_hot and 85 C the row is 304.8 uV: the top-plate kT/C gives 148.7 uV,
+the pixel line 125.5 uV and the amplifier line 234.6 uV. Of the amplifier
+line, the CF shorting switches (the summing node's kT/C) give 131 uV and
+the OTA's own devices about 195 uV. At tt the OTA's devices split as
+below (pairs added in power).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Devices
+     - uV at tt, 85 C
+     - Operating point at ff_hot, 1.32 V (per half)
+   * - NMOS inputs M2a, M2b
+     - 101.8
+     - 29.5 uA, gm 0.578 mS
+   * - PMOS folding sources M8a, M8b
+     - 100.3
+     - 35.0 uA, gm 0.428 mS, gm/ID 12.2
+   * - PMOS cascodes M7a, M7b
+     - 68.0
+     - 5.5 uA
+   * - NMOS folding sources M5a, M5b
+     - 59.2
+     - 9.2 uA, gm 0.192 mS
+   * - Reset-load switches M18a, M18b
+     - 44.9
+     -
+   * - PMOS inputs M3a, M3b
+     - 43.1
+     - 3.6 uA, gm 0.081 mS
+   * - NMOS cascodes M6a, M6b
+     - 32.7
+     - 5.6 uA
+
+The input pair is complementary in name only: the NMOS tail M1 carries
+58.7 uA and the PMOS tail M4 7.2 uA, so M8 carries the NMOS pair's whole
+current at low gm/ID and is both the largest noise source after the inputs
+and the device that takes the PMOS stack's headroom at 1.08 V (VDsat 0.168
+V at ff, 85 C, against 0.148 V for M7).
+
+5.2 Plan
+--------
+
+- P1. Balanced input. M1 and M4 carry the same current from the
+  constant-gm reference, so each input device carries about 16 uA at
+  ff_hot for the same 77 uA from vdd. The input gm stays near 0.69 mS
+  (0.32 mS NMOS, 0.37 mS PMOS), and M5 and M8 carry about 22 uA each.
+- P2. Folding sources at lower gm/ID (about 10), with M8 kept 0.8 um long
+  for its flicker noise. M8's saturation voltage falls with its current,
+  which gives M7 about 25 mV more at ff, 85 C and 1.08 V, where it was
+  19 mV in triode.
+- P3. Refresh levels from replicas of M5 and M8 at the folding sources'
+  current density, referred to the rail that each stack hangs from (vb7
+  from vdd, vb6 from ground), so the margin follows VDsat and not vcm.
+- P4. Capacitor scale 1.25 on CS, CF and COS (unit cells of 10.2 um
+  against 9.1 um, same counts); the hold capacitors stay at the
+  specification's 1 pF.
+- P5. The refresh switches cancel their charge with half-size dummies
+  driven from the opposite phase (T3), and the reset-load switch M18 is
+  revisited, since its noise (44.9 uV at tt) is larger than a switch of
+  that size was expected to give.
+
+Estimate at ff_hot and 85 C: the inputs and folding sources scale with
+gm over the square of the input gm (M2 66, M3 92, M5 63, M8 65 uV), the
+cascodes and M18 stay (67, 33 and 47 uV), so the OTA falls from 195 to
+about 170 uV; the 1.25 scale lowers it to about 152 uV and the kT/C terms
+from 198 to 177 uV, giving about 265 uV with the pixel line unchanged.
+The load rises by the same 1.25, so the crossover at ss_cold needs about
+20% more current (about +19 uW at tt, about 202 uW in all against 250).
+
+Known conflicts for the reviewer: the PMOS input and its tail at ss_cold
+and 1.08 V (M4 already sits at VDS 0.099 V against VDsat 0.121 V at the
+present 5.4 uA), the input capacitance that larger PMOS inputs add (beta),
+and the margin of the common-mode loop on the extracted core (46.6
+degrees at ff, -40 C).
