@@ -196,8 +196,10 @@ OTA core was simulated from its extracted netlist while the other cells of
 the bench were simulated as schematics; the OTA's own gain and saturation
 rows and the common-mode loop rows read named devices or cut a loop inside
 the core, and use its schematic subcells. The noise is an estimate from
-.noise and the sampled kT/C of the netlist's capacitors, because ngspice has no
-periodic noise analysis.
+.noise and the sampled kT/C of the channel's capacitors, because ngspice has
+no periodic noise analysis. Every generator is integrated to 20 GHz except
+the models' induced gate noise, which is cut at 1 GHz, and the figure is
+referred to the column by the transistor gain at the same corner.
 
 .. characteristics start
 

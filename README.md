@@ -35,8 +35,10 @@ schematics of its subcells instead, because they read named devices or cut
 a loop inside the core. The real-number model (`model/channel_model.sv`)
 takes its parameters from block runs at each corner, the extracted core
 among them, and is compared with a transistor read by the bench model. The noise
-figure is an estimate from .noise and the sampled kT/C of the netlist's
-capacitors, because ngspice has no periodic noise analysis. Items that miss
+figure is an estimate from .noise and the sampled kT/C of the channel's
+capacitors, because ngspice has no periodic noise analysis; its decks are the
+plain decks of `benches/noise`, integrated to 20 GHz (induced gate noise to
+1 GHz) and referred to the column by the transistor gain. Items that miss
 are listed, with their reasons, in `signoff/pending`. The drawn core is
 signed off on its own in `signoff/ota_core.toml` (DRC, LVS, its gain and the
 project's own LU.b and wide-metal spacing script).
