@@ -124,13 +124,21 @@ def probes(path):
     return found
 
 
+def sources(path, prefix):
+    """{name: (net, net)} of the sources of a deck named prefix<name>."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(rf"^{prefix}(\w+)\s+(\S+)\s+(\S+)\s", line)
+        if match:
+            found[match[1]] = (match[2].lower(), match[3].lower())
+    if not found:
+        raise ValueError(f"{path.name} holds no source named {prefix}")
+    return found
+
+
 def pinned_nodes():
     """{name: node} of every source that islands.sp pins, islands first."""
-    nodes = {}
-    for line in (DECKS / "islands.sp").read_text().splitlines():
-        match = re.match(r"^vpin_(\w+)\s+(\S+)\s+0\s", line)
-        if match:
-            nodes[match[1]] = match[2].lower()
+    nodes = {name: nets[0] for name, nets in sources(DECKS / "islands.sp", "vpin_").items()}
     missing = [name for name in ISLANDS + CONTROLS if name not in nodes]
     if missing:
         raise ValueError(f"islands.sp pins no {', '.join(missing)}")
@@ -139,14 +147,7 @@ def pinned_nodes():
 
 def sites():
     """{name: (net, net)} of the test currents of noise_sites.spice."""
-    found = {}
-    for line in (LIBRARY / "noise_sites.spice").read_text().splitlines():
-        match = re.match(r"^isite_(\w+)\s+(\S+)\s+(\S+)\s", line)
-        if match:
-            found[match[1]] = (match[2].lower(), match[3].lower())
-    if not found:
-        raise ValueError("noise_sites.spice holds no test current")
-    return found
+    return sources(LIBRARY / "noise_sites.spice", "isite_")
 
 
 def leaves():
