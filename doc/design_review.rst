@@ -430,3 +430,105 @@ and 1.08 V (M4 already sits at VDS 0.099 V against VDsat 0.121 V at the
 present 5.4 uA), the input capacitance that larger PMOS inputs add (beta),
 and the margin of the common-mode loop on the extracted core (46.6
 degrees at ff, -40 C).
+
+5.3 Review of the plan
+----------------------
+
+The plan was read once more by a reviewer who had no part in it, with
+single-device and schematic OTA runs at the worst corners (runs outside CI,
+schematic subcells, one reading of P1 and P2 as sizes: M8 14/0.8, M4
+20.4/0.8, M5 3/0.5, M1 4.4/0.5 um). The findings are listed below. The
+plan is not built as written; it is to be revised against them and read
+again before any change to the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Folding sources at gm/ID of about 10 raise their saturation voltage
+       at 85 C (M8 0.197 V and M5 0.19 to 0.20 V at ff against 0.168 and
+       0.137 V). The PMOS stack's total margin at ff_hot and 1.08 V goes
+       from +21.8 to -15.3 mV, the NMOS stack's at 1.32 V from 62.4 to
+       4.9 mV, and the OTA gain from 58.9 to 55.5 dB.
+     - high
+     - Keep M5 and M8 near their present current density (VDsat at most
+       0.156 V at ff, 85 C) and count their noise, about 83 and 79 uV.
+     - Rows ota_saturation, ota_saturation_supply, ota_gain,
+       ota_gain_supply; settling_low_supply.
+   * - V2
+     - A balanced pair has no headroom at ss_cold and 1.08 V: M3 at
+       12.5 uA needs VSG 0.469 V, which leaves the PMOS tail M4 0.061 V
+       against a VDsat of 0.087 to 0.161 V; M4 runs 86 mV into triode and
+       carries 25.5 uA against 31.5 uA in M1.
+     - high
+     - None while vcm is 0.55 V at 1.08 V short of a PMOS input of about
+       300 um (V3). The PMOS pair keeps about its present share, or the
+       tail's triode region gets a row of its own.
+     - Bench ota_op at ss_cold and 1.08 V with the tails' margins printed.
+   * - V3
+     - A PMOS gm of 0.37 mS at 16 uA takes 160 to 320 um of M3. At 320 um
+       Cin rises from 138 fF to about 0.52 pF, beta falls to 0.20, and
+       the summing-node kT/C rises from 131 to 147 uV; the total comes to
+       about 330 uV.
+     - high
+     - Cin is a variable of the noise, beta and crossover figures; P1
+       gives way.
+     - Bench noise (Cin and the coefficients a and b are printed).
+   * - V4
+     - The 170 uV of the plan left out 75 to 81 uV of the OTA line (the
+       hold switch's kT/C on 1 pF, about 50 uV, the tails, the CMFB and
+       the bias).
+     - medium
+     - Carry the remainder: about 187 uV before any scale.
+     - Bench noise's per-device list.
+   * - V5
+     - The capacitor scale does not lower the OTA's noise by 1/sqrt(1.25),
+       because the hold stays at 1 pF: the amplify load goes from about
+       1.45 to 1.49 pF, the held output's .noise from 1 MHz to 1 GHz from
+       226.4 to 219.8 uV (ff_hot, 1.32 V). Only the reset share falls
+       with a. The OTA falls to about 162 uV, not 152, and 270 uV would
+       take a scale of about 1.6.
+     - high
+     - Apply the scale to the kT/C terms and the reset share only.
+     - Row noise at ff_hot with the reset and amplify lines.
+   * - V6
+     - Refresh levels from rail-referred replicas only move the shortfall
+       between the two devices of a stack: at ff_hot and 1.08 V an M8
+       replica with margin m leaves M7 0.13 - m V against 0.148 V.
+     - medium
+     - Keep the vcm-referred taps until the stacks' saturation voltages
+       fall, or state how the margin is split and what it costs.
+     - Bench ota_op at ff_hot 1.08 and 1.32 V and ss_cold.
+   * - V7
+     - Half-size dummies cannot meet the refresh rows: with the refresh
+       switches tied on the gates still fall 16 mV, the folding nodes fall
+       39 to 68 mV when ota_rst opens, and the refresh time is set by the
+       folding nodes (163 to 231 ns) and by vb6 and vb7 (87 to 172 ns).
+     - medium
+     - Find and cancel what moves the folding nodes when ota_rst opens
+       (M18 and the CF switches), stiffen vb6 and vb7, and size the
+       refresh path for 124 ns.
+     - Bench refresh and its four rows.
+   * - V8
+     - A 1.25 scale of the 9.1 um units leaves COS, a single 7.7 um cell,
+       at COS/CF 0.288, which moves the dark read to -0.32 V and full
+       scale to +0.48 V, 0.24 V a side.
+     - low
+     - COS of 8.6 um (113 fF, COS/CF 0.36) if the scale is taken.
+     - Channel bench, dark and 400 mV reads.
+
+The corrected estimate with the plan's own devices is about 281 uV at
+ff_hot (OTA about 179 uV, kT/C 175 uV, pixel line 125.5 uV), about 288 uV
+with M5 and M8 kept at their present density, and about 330 uV with M3
+widened to fit M4 at ss_cold. The power needs no more current: the load
+rises by about 3%, and settling is slowest at ff_hot, not at ss_cold. The
+reviewer's schematic runs found the common-mode loop at 66.5 degrees with
+the balanced sizing (53.4 degrees today at ff, -40 C), and a reduced
+settling deck faster with it (150.6 against 171.3 ns at ff_hot, 1.08 V);
+start-up was not run.
