@@ -2,11 +2,14 @@
 * ---------------------------------------------------------------------------
 * cmloop.sp  common-mode return ratio, amplify and reset configurations
 * ---------------------------------------------------------------------------
-* The core is instantiated as its two cells so that the cut can sit between
-* the amplifier outputs and everything that they drive, the common-mode
-* sense included. Every common-mode path, through the sense and through CF
-* and the input pairs, crosses the cut. Double injection (Middlebrook) keeps
-* the load of the cut; loop_post prints the margins of the return ratios.
+* The cut sits inside the core, between the amplifier's output drains (with
+* the reset plates Cda and Cdb) and everything else on the output nets, the
+* common-mode sense included. readout.cmloop_bench writes the core that
+* signoff supplies, normally extracted, as ota_core_cut, in which those
+* devices hold two more ports, outp_core and outn_core. Every common-mode
+* path, through the sense and through CF and the input pairs, crosses the
+* cut. Double injection (Middlebrook) keeps the load of the cut; the bench
+* prints the margins of the return ratios.
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -45,18 +48,12 @@ vcol      col_src    0        {vcm}
 xrcol     col_src    col      0   rppd w=2u l=46u m=1 b=0
 
 * ---------------------------------------------------------------------------
-* Network, amplifier, sense and hold, cut at the amplifier outputs
+* Network, core and hold, cut at the amplifier outputs
 * ---------------------------------------------------------------------------
-* The cut lies inside ota_core, so its subcells are taken from their
-* schematics; the extracted core has no such cut.
-.include $ROOT/build/netlists/ota.spice
-.include $ROOT/build/netlists/cmfb.spice
-.include $ROOT/build/netlists/ota_bias.spice
 xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 +         samp_rst_top samp_rst amp vdd vddpix 0                 cr_network
-xamp      inp inn outp_core outn_core cmfbn cmfbp vb6 vb7 ota_rst vdd 0  ota
-xsense    outp outn vcm vbn cmfbn cmfbp vdd 0                cmfb
-xbias     vcm vbn vb6 vb7 vdd 0                               ota_bias
+xcore     inp inn outp outn vcm ota_rst vdd 0 outp_core outn_core
++                                                              ota_core_cut
 xhold     outp outn hold_p hold_n hold_track hold_rst vdd vddpix 0
 +                                                              sample_hold
 xwire_inp   inp   0  cparasitic  c=2f
@@ -83,10 +80,10 @@ lfix_p    outn           fix_p          1e12
 lfix_n    outp           fix_n          1e12
 vfix_p    fix_p          inp            dc 0
 vfix_n    fix_n          inn            dc 0
-lfix_6a   xamp.g6a       vb6       1e12
-lfix_6b   xamp.g6b       vb6       1e12
-lfix_7a   xamp.g7a       vb7       1e12
-lfix_7b   xamp.g7b       vb7       1e12
+lfix_6a   xcore.x1.g6a   xcore.vb6   1e12
+lfix_6b   xcore.x1.g6b   xcore.vb6   1e12
+lfix_7a   xcore.x1.g7a   xcore.vb7   1e12
+lfix_7b   xcore.x1.g7b   xcore.vb7   1e12
 
 * Plates that an open switch isolates have no DC path either
 .option rshunt=1e10

@@ -8,8 +8,9 @@
 * refresh levels the same way, which is the state that reset leaves. Below
 * about 1 kHz the gates lose their coupled signal to gate leakage, which a
 * 1 us refresh never sees, so the gain is read on the plateau above that.
-* The margin is VDS less the model's vdss of M5 to M8, read by the
-* schematic's device names, so the core is built from its schematic.
+* The margins of M5 to M8 (VDS less the model's vdss) are read by
+* readout.ota_op_bench, which runs this deck on the extracted core and
+* prints the vds and vdss of every finger of those devices after each op.
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -21,13 +22,9 @@ rvcm      vcm_src    vcm      100
 vota_rst  ota_rst    0        0
 
 * ---------------------------------------------------------------------------
-* Core from its schematic subcells, and its bias loop
+* Core and its bias loop
 * ---------------------------------------------------------------------------
-.include $ROOT/build/netlists/ota.spice
-.include $ROOT/build/netlists/cmfb.spice
-.include $ROOT/build/netlists/ota_bias.spice
-.include $ROOT/benches/lib/ota_core_schematic.spice
-xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core_schematic
+xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core
 
 lbias_p   outn       shift_p  1e12
 vshift_p  shift_p    inp      dc -0.2
@@ -46,28 +43,10 @@ lhold_7b  xdut.x1.g7b  xdut.vb7  1e12
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-+ @n.xdut.x1.xm5a.nsg13_lv_nmos[vds] @n.xdut.x1.xm5a.nsg13_lv_nmos[vdss]
-+ @n.xdut.x1.xm5b.nsg13_lv_nmos[vds] @n.xdut.x1.xm5b.nsg13_lv_nmos[vdss]
-+ @n.xdut.x1.xm6a.nsg13_lv_nmos[vds] @n.xdut.x1.xm6a.nsg13_lv_nmos[vdss]
-+ @n.xdut.x1.xm6b.nsg13_lv_nmos[vds] @n.xdut.x1.xm6b.nsg13_lv_nmos[vdss]
-+ @n.xdut.x1.xm7a.nsg13_lv_pmos[vds] @n.xdut.x1.xm7a.nsg13_lv_pmos[vdss]
-+ @n.xdut.x1.xm7b.nsg13_lv_pmos[vds] @n.xdut.x1.xm7b.nsg13_lv_pmos[vdss]
-+ @n.xdut.x1.xm8a.nsg13_lv_pmos[vds] @n.xdut.x1.xm8a.nsg13_lv_pmos[vdss]
-+ @n.xdut.x1.xm8b.nsg13_lv_pmos[vds] @n.xdut.x1.xm8b.nsg13_lv_pmos[vdss]
 
 * outp at vcm + 0.2 V, outn at vcm - 0.2 V
 op
-let margin = abs(@n.xdut.x1.xm5a.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm5a.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xdut.x1.xm5b.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm5b.nsg13_lv_nmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm6a.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm6a.nsg13_lv_nmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm6b.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm6b.nsg13_lv_nmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm7a.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm7a.nsg13_lv_pmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm7b.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm7b.nsg13_lv_pmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm8a.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm8a.nsg13_lv_pmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm8b.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm8b.nsg13_lv_pmos[vdss]))
-let margin_mv = 1000 * margin
 let out_diff = v(outp) - v(outn)
-set margin_high = $&margin_mv
 set diff_high = $&out_diff
 ac dec 20 100 100k
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
@@ -78,17 +57,7 @@ set gain_high = $&gain_db_high
 alter vshift_p dc = 0.2
 alter vshift_n dc = -0.2
 op
-let margin = abs(@n.xdut.x1.xm5a.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm5a.nsg13_lv_nmos[vdss])
-let margin = min(margin, abs(@n.xdut.x1.xm5b.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm5b.nsg13_lv_nmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm6a.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm6a.nsg13_lv_nmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm6b.nsg13_lv_nmos[vds]) - abs(@n.xdut.x1.xm6b.nsg13_lv_nmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm7a.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm7a.nsg13_lv_pmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm7b.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm7b.nsg13_lv_pmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm8a.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm8a.nsg13_lv_pmos[vdss]))
-let margin = min(margin, abs(@n.xdut.x1.xm8b.nsg13_lv_pmos[vds]) - abs(@n.xdut.x1.xm8b.nsg13_lv_pmos[vdss]))
-let margin_mv = 1000 * margin
 let out_diff = v(outp) - v(outn)
-set margin_low = $&margin_mv
 set diff_low = $&out_diff
 ac dec 20 100 100k
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
@@ -98,14 +67,11 @@ set gain_low = $&gain_db_low
 let gains = vector(2)
 let gains[0] = $gain_high
 let gains[1] = $gain_low
-let margins = vector(2)
-let margins[0] = $margin_high
-let margins[1] = $margin_low
+echo "gain_db_high = $gain_high"
+echo "gain_db_low = $gain_low"
 echo "out_diff_high = $diff_high"
 echo "out_diff_low = $diff_low"
 let gain_min = vecmin(gains)
-let margin_min = vecmin(margins)
 echo "gain_db_min = $&gain_min"
-echo "sat_margin_mv_min = $&margin_min"
 .endc
 .end

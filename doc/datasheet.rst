@@ -193,11 +193,13 @@ Rows that run at other rails or temperatures take the worst of those runs
 in each corner's column, and the Worst column is the worst of the three
 corners. "Extracted OTA core, other cells schematic" means that the drawn
 OTA core was simulated from its extracted netlist while the other cells of
-the bench were simulated as schematics; the OTA's own gain and saturation
-rows and the common-mode loop rows read named devices or cut a loop inside
-the core, and use its schematic subcells. The noise is an estimate from
-.noise and the sampled kT/C of the netlist's capacitors, because ngspice has no
-periodic noise analysis.
+the bench were simulated as schematics. The OTA's own gain and saturation
+rows and the common-mode loop rows read devices of the core or cut a loop
+inside it, and find those devices in the extracted netlist by their
+terminals. The table below comes from a run in which those benches still
+built the core from its schematic subcells, as its last column shows. The
+noise is an estimate from .noise and the sampled kT/C of the netlist's
+capacitors, because ngspice has no periodic noise analysis.
 
 .. characteristics start
 

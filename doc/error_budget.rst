@@ -21,7 +21,7 @@ unless the line says otherwise.
    * - Finite OTA gain, 1/(beta A0) with beta near 0.25 and A0 of at least
        60 dB at vcm plus or minus 0.2 V
      - 0.8%
-     - A0 of 58.4 dB (ss_cold) to 59.6 dB (tt) at vcm plus and minus 0.2 V (bench ota_op, schematic subcells), about 0.5% with beta of 0.24; every corner misses the 60 dB line of ota_gain, which is listed
+     - A0 of 58.5 dB (ss_cold) to 59.6 dB (tt) at vcm plus and minus 0.2 V (bench ota_op on the extracted core), about 0.5% with beta of 0.24; every corner misses the 60 dB line of ota_gain, which is listed
    * - Incomplete settling at the hold instant
      - 0.1%
      - Within the settling row, see section 2

@@ -155,6 +155,17 @@ set pairs  {outn outp d2a d2b d3a d3b g6a g6b g7a g7b xda xdb inp inn}
 set clocks {ota_rst rst_b}
 set ports {inp inn outp outn vcm ota_rst vdd vss}
 
+# Inner nets that the benches probe, each labelled with the name that the
+# extraction gives it (subcell x1 is ota, x2 cmfb). The names then hold
+# even where the layout no longer matches the schematic.
+set probed {
+    x1_d2a  d2a    x1_d2b  d2b    x1_d3a  d3a    x1_d3b  d3b
+    x1_g6a  g6a    x1_g6b  g6b    x1_g7a  g7a    x1_g7b  g7b
+    x1_tn   tn     x1_tp   tp     x1_xda  xda    x1_xdb  xdb
+    x2_cm   cm     cmfbn   cmfbn  cmfbp   cmfbp
+    vbn     vbn    vb6     vb6    vb7     vb7
+}
+
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
@@ -623,13 +634,23 @@ foreach net [dict keys $straps] {
     if {![dict exists $columns $net]} {error "net $net has no trunk"}
 }
 
-# Port labels on the trunks
-foreach net $ports {
+# ---------------------------------------------------------------------------
+# Labels at the foot of the trunks
+# ---------------------------------------------------------------------------
+proc trunk_label {net text} {
+    global columns trunks
     set x [lindex [dict get $columns $net] 0]
     set y [dict get $trunks $net]
     box [grid [expr {$x - 0.1}]]um [grid [expr {$y + 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.3}]]um
-    label $net c metal4
+    label $text c metal4
+}
+
+foreach net $ports {
+    trunk_label $net $net
     port make
+}
+foreach {text net} $probed {
+    trunk_label $net $text
 }
 
 file mkdir build/layout

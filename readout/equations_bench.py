@@ -16,8 +16,9 @@ the .ac that it is checked against. Cff comes from lone copies of the
 coupling capacitors on each gate. The output admittance at 3 MHz is printed
 beside it, for comparison only.
 
-The core is built from the schematic netlists of its subcells, because the
-extracted ota_core that the other benches simulate has no device names.
+The core is the one that signoff supplies, normally extracted. Each device
+is the sum of its fingers, found by their terminals; wiring capacitance is
+in the .ac but in none of the device parameters.
 """
 
 import math
@@ -29,16 +30,15 @@ from pathlib import Path
 
 import numpy as np
 
+from readout import core_devices, hierarchy
 from readout import equations as eq
 from readout.measure import read_columns
 
 ROOT = Path(os.path.abspath(__file__)).parent.parent
-SCHEMATIC = [ROOT / "build" / "netlists" / f"{cell}.spice" for cell in ("ota", "cmfb", "ota_bias")]
-WRAPPER = ROOT / "benches" / "lib" / "ota_core_schematic.spice"
+INSTANCE = "xdut"
 LOAD_SIDE = "31.1u"        # 1.45 pF square of cap_cmim, the amplify-phase load of one side
-DEVICES = {"m2": ("xm2a", "xm2b", "nmos"), "m3": ("xm3a", "xm3b", "pmos"),
-           "m5": ("xm5a", "xm5b", "nmos"), "m8": ("xm8a", "xm8b", "pmos"),
-           "m6": ("xm6a", "xm6b", "nmos"), "m7": ("xm7a", "xm7b", "pmos")}
+DEVICES = {"m2": ("xm2a", "xm2b"), "m3": ("xm3a", "xm3b"), "m5": ("xm5a", "xm5b"),
+           "m8": ("xm8a", "xm8b"), "m6": ("xm6a", "xm6b"), "m7": ("xm7a", "xm7b")}
 QUANTITIES = ("gm", "gds", "gmb", "cgs", "cgd", "cgsol", "cgdol", "csb", "cjs", "cdb", "cjd")
 ADMITTANCE_HZ = 3e6
 LOAD_PROBE = "@c.xload_p.c1[capacitance]"
@@ -58,28 +58,16 @@ def env_path(name):
     return path
 
 
-def coupling_capacitors(netlist_text, gate_net):
-    """(w, l) of every cap_cmim on the given cascode-gate net of the ota subcircuit."""
-    body = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends", netlist_text)
-    if not body:
-        raise BenchError("the netlist holds no .subckt ota")
-    found = []
-    for line in body.group(0).replace("\n+", " ").splitlines():
-        words = line.split()
-        if len(words) > 3 and "cap_cmim" in (word.lower() for word in words) and gate_net in (word.lower() for word in words[1:3]):
-            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            found.append((params["w"], params["l"]))
+def coupling_capacitors(leaves, gate_net):
+    """(w, l) of every cap_cmim on the given cascode-gate net."""
+    found = [(device.values["w"], device.values["l"])
+             for device, _ in hierarchy.capacitors_at(gate_net, leaves, kinds=("cap_cmim",))]
     if not found:
-        raise BenchError(f"no cap_cmim on {gate_net} in the ota subcircuit")
+        raise BenchError(f"no cap_cmim on {gate_net}")
     return found
 
 
-def probe(device, quantity):
-    instance, kind = device
-    return f"@n.xdut.x1.{instance}.nsg13_lv_{kind}[{quantity}]"
-
-
-def deck_text(header, netlist, cff6, cff7):
+def deck_text(header, netlist, probes, cff6, cff7):
     copies = []
     for gate, caps in (("6", cff6), ("7", cff7)):
         for index, (w, l) in enumerate(caps):
@@ -87,15 +75,11 @@ def deck_text(header, netlist, cff6, cff7):
             copies.append(f"xref{gate}_{index}  ref{gate}_{index}  0  cap_cmim w={w} l={l}")
     currents = {gate: " + ".join(f"i(vref{gate}_{index})" for index in range(len(caps))) for gate, caps in (("6", cff6), ("7", cff7))}
     saved = " ".join(f"i(vref{gate}_{index})" for gate, caps in (("6", cff6), ("7", cff7)) for index in range(len(caps)))
-    saves = [probe((instance, kind), quantity)
-             for instance_a, instance_b, kind in DEVICES.values()
-             for instance in (instance_a, instance_b) for quantity in QUANTITIES]
-    prints = "\n".join(f"print {name}" for name in saves + [LOAD_PROBE])
-    schematic = "\n".join(f'.include "{path}"' for path in SCHEMATIC + [WRAPPER])
+    saves = "\n".join(f"save {' '.join(probes[start:start + 8])}" for start in range(0, len(probes), 8))
+    prints = "\n".join(f"print {name}" for name in probes + [LOAD_PROBE])
     return f"""* equations bench: open-loop OTA core, outputs at vcm, amplify load
 .include "{header}"
 .include "{netlist}"
-{schematic}
 
 vvdd      vdd_src    0        {{vdd}}
 rvdd      vdd_src    vdd      1
@@ -103,7 +87,7 @@ vvcm      vcm_src    0        {{vcm}}
 rvcm      vcm_src    vcm      100
 vota_rst  ota_rst    0        0
 
-xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core_schematic
+xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core
 xload_p   outp 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
 xload_n   outn 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
 
@@ -127,7 +111,8 @@ iout_n    0          outn     dc 0 ac 0
 {chr(10).join(copies)}
 
 .control
-save v(outp) v(outn) v(inp) v(inn) {saved} {" ".join(saves)}
+save v(outp) v(outn) v(inp) v(inn) {saved} {LOAD_PROBE}
+{saves}
 op
 {prints}
 ac dec 40 100 3g
@@ -148,11 +133,13 @@ print c_out c_ff6 c_ff7
 """
 
 
-def run_deck(folder, text):
-    deck = folder / "equations.sp"
+def run_deck(folder, text, name="equations"):
+    """ngspice on one deck; returns its standard output, which is kept apart
+    from its notes, since a note can fall inside a printed line."""
+    deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "equations.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", line, re.I)]
     if done.returncode != 0 or errors:
@@ -167,12 +154,16 @@ def printed_values(text):
     return values
 
 
-def device(values, instance, kind):
+def device(values, fingers):
+    """The sum of a device's fingers."""
     def get(quantity):
-        key = probe((instance, kind), quantity).lower()
-        if key not in values:
-            raise BenchError(f"the .op printed no {key}")
-        return abs(values[key])
+        total = 0.0
+        for finger in fingers:
+            key = core_devices.probe(finger, quantity).lower()
+            if key not in values:
+                raise BenchError(f"the .op printed no {key}")
+            total += abs(values[key])
+        return total
 
     return eq.Device(gm=get("gm"), gds=get("gds"), gmb=get("gmb"),
                      cgs=get("cgs") + get("cgsol"), cgd=get("cgd") + get("cgdol"),
@@ -199,21 +190,22 @@ def main():
     folder = env_path("SIGNOFF_DIR")
     header = env_path("SIGNOFF_HEADER")
     netlist = env_path("SIGNOFF_NETLIST")
-    for path in SCHEMATIC + [WRAPPER]:
-        if not path.exists():
-            raise BenchError(f"missing {path}; run make netlists")
-    text = SCHEMATIC[0].read_text().lower()
-    cff6 = coupling_capacitors(text, "g6a")
-    cff7 = coupling_capacitors(text, "g7a")
+    leaves = core_devices.flatten(INSTANCE, netlist.read_text())
+    wanted = core_devices.schematic(INSTANCE)
+    halves = {name: [core_devices.fingers(f"{INSTANCE}.x1.{instance}", wanted, leaves) for instance in pair]
+              for name, pair in DEVICES.items()}
+    probes = [core_devices.probe(finger, quantity) for pair in halves.values() for fingers in pair
+              for finger in fingers for quantity in QUANTITIES]
+    cff6 = coupling_capacitors(leaves, core_devices.node(f"{INSTANCE}.x1.g6a", leaves))
+    cff7 = coupling_capacitors(leaves, core_devices.node(f"{INSTANCE}.x1.g7a", leaves))
 
-    values = printed_values(run_deck(folder, deck_text(header, netlist, cff6, cff7)))
+    text = core_devices.with_nets(deck_text(header, netlist, probes, cff6, cff7), INSTANCE, leaves)
+    values = printed_values(run_deck(folder, text))
     for name in ("c_out", "c_ff6", "c_ff7", LOAD_PROBE):
         if name not in values or not values[name] > 0:
             raise BenchError(f"the .ac gave no positive {name}")
 
-    halves = {name: [device(values, instance, kind) for instance in (instance_a, instance_b)]
-              for name, (instance_a, instance_b, kind) in DEVICES.items()}
-    single = {name: eq.average(*pair) for name, pair in halves.items()}
+    single = {name: eq.average(*(device(values, fingers) for fingers in pair)) for name, pair in halves.items()}
     m2 = eq.average(single["m2"], single["m3"])
     m5 = eq.average(single["m5"], single["m8"])
     m6 = eq.average(single["m6"], single["m7"])

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from readout import equations as eq
-from readout import equations_bench, loop_post
+from readout import core_devices, equations_bench, loop_post
 
 # Table 1 of the published design (S, F)
 M1 = eq.Device(gm=5.30e-3, gds=212e-6, gmb=679e-6, cgs=54e-15, cgd=9e-15, csb=17e-15, cdb=15e-15)
@@ -169,18 +169,18 @@ def test_plateau_rejects_a_response_that_never_falls(tmp_path):
 
 def test_coupling_capacitor_is_found_on_its_gate_net():
     netlist = "\n".join([
-        ".subckt ota inp inn outp outn cmfbn cmfbp ota_rst vdd vss",
-        "XCf7a g7a d3b cap_cmim w=15u l=15u m=1",
-        "XCf6a g6a d2b cap_cmim w=24.5u l=24.5u m=1",
+        ".subckt ota_core inp inn outp outn vcm ota_rst vdd vss",
+        "X3 x1_g7a x1_d3b cap_cmim l=15u w=15u",
+        "X4 x1_d2b x1_g6a cap_cmim l=24.5u w=24.5u",
+        "Cw0 x1_g6a vss 2e-15",
         ".ends",
-    ]).lower()
-    assert equations_bench.coupling_capacitors(netlist, "g6a") == [("24.5u", "24.5u")]
-    split = netlist.replace(".ends", "xcf6c g6a d3b cap_cmim w=10u l=10u m=1\n.ends")
-    assert equations_bench.coupling_capacitors(split, "g6a") == [("24.5u", "24.5u"), ("10u", "10u")]
+    ])
+    leaves = core_devices.flatten("xdut", netlist)
+    assert equations_bench.coupling_capacitors(leaves, "xdut.x1_g6a") == [("24.5u", "24.5u")]
+    split = core_devices.flatten("xdut", netlist.replace(".ends", "X5 x1_g6a x1_d3b cap_cmim l=10u w=10u\n.ends"))
+    assert equations_bench.coupling_capacitors(split, "xdut.x1_g6a") == [("24.5u", "24.5u"), ("10u", "10u")]
     with pytest.raises(equations_bench.BenchError):
-        equations_bench.coupling_capacitors(netlist, "g9a")
-    with pytest.raises(equations_bench.BenchError):
-        equations_bench.coupling_capacitors(".subckt other a b\n.ends", "g6a")
+        equations_bench.coupling_capacitors(leaves, "xdut.x1_g9a")
 
 
 def loop_files(folder, margins_amp, margin_reset, crossings_amp=(10e6, 10e6, 10e6)):

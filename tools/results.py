@@ -9,8 +9,7 @@ a column that says what each row's figure was simulated on.
 Sign-off calls a row "on the schematic" whenever its bench holds any
 schematic cell, so the column is taken from the row's bench instead: the
 benches that include the channel or the OTA core through the sign-off
-netlist simulate the extracted core, and ota_op, equations and cmloop build
-the core from its schematic subcells."""
+netlist simulate the extracted core."""
 
 import argparse
 import os
@@ -30,9 +29,9 @@ SOURCES = {
     "loop":      EXTRACTED,
     "startup":   EXTRACTED,
     "noise":     EXTRACTED,
-    "ota_op":    "schematic",
-    "equations": "schematic",
-    "cmloop":    "schematic",
+    "ota_op":    "extracted OTA core",
+    "equations": "extracted OTA core",
+    "cmloop":    EXTRACTED,
     "switches":  "schematic",
     "shifter":   "schematic",
     "pixel_op":  "schematic",

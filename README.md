@@ -30,9 +30,11 @@ simulates its extracted netlist, gain error and settling among them; the
 other cells are simulated as schematics (xschem cells and the hand-written
 channel above them). Sign-off calls a row met on the schematic whenever a
 bench holds any schematic cell, so rows that hold the extracted core say so
-too. The benches ota_op, equations and cmloop build the OTA core from the
-schematics of its subcells instead, because they read named devices or cut
-a loop inside the core. The real-number model (`model/channel_model.sv`)
+too. The benches ota_op, equations and cmloop read devices of the core or
+cut a loop inside it, and find those devices in the extracted netlist by
+their terminals. The table below comes from a run in which those three
+benches still built the core from its schematic subcells, as its last
+column shows. The real-number model (`model/channel_model.sv`)
 takes its parameters from block runs at each corner, the extracted core
 among them, and is compared with a transistor read by the bench model. The noise
 figure is an estimate from .noise and the sampled kT/C of the netlist's
@@ -96,12 +98,12 @@ falling edge, their order and non-overlap after every rising edge, and each
 of 13 held outputs against twice the column step less the 0.4 V range shift,
 within 16 mV (the 2 % gain error limit of the 0.8 V output span). It runs
 the model with its defaults (the drawn capacitor ratios and an OTA gain of
-1000), since benches share no results. Apart from the benches ota_op,
-equations and cmloop named above, every bench that holds the OTA core, the
-gain error and settling benches among them, simulates its extracted
-netlist; the table's last column says so for each row, although sign-off's
-Status says "on the schematic" because the other cells of those benches
-are schematics.
+1000), since benches share no results. Every bench that holds the OTA
+core, the gain error and settling benches among them, simulates its
+extracted netlist. The table's last column says what each row was
+simulated on in the run named above it, although sign-off's Status says
+"on the schematic" because the other cells of those benches are
+schematics.
 
 ## 2. Set-up and use
 
