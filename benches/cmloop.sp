@@ -2,14 +2,14 @@
 * ---------------------------------------------------------------------------
 * cmloop.sp  common-mode return ratio, amplify and reset configurations
 * ---------------------------------------------------------------------------
-* The cut sits inside the core, between the amplifier's output drains (with
-* the reset plates Cda and Cdb) and everything else on the output nets, the
-* common-mode sense included. readout.cmloop_bench writes the core that
-* signoff supplies, normally extracted, as ota_core_cut, in which those
-* devices hold two more ports, outp_core and outn_core. Every common-mode
-* path, through the sense and through CF and the input pairs, crosses the
-* cut. Double injection (Middlebrook) keeps the load of the cut; the bench
-* prints the margins of the return ratios.
+* The loop is cut at the averaging node of the common-mode sense, which
+* the core brings out in two halves: cm_sense (the resistors and C1, C2)
+* and cm_input (the gates of cmfb M3 and M8). Every path through the sense
+* crosses the cut. The output common mode also reaches the input pairs
+* through CF, or through the reset switches, and that path stays closed,
+* so the margins are those of the sense loop with it in place. Double
+* injection (Middlebrook) keeps the load of the cut; loop_post prints the
+* margins of the return ratios.
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -48,12 +48,11 @@ vcol      col_src    0        {vcm}
 xrcol     col_src    col      0   rppd w=2u l=46u m=1 b=0
 
 * ---------------------------------------------------------------------------
-* Network, core and hold, cut at the amplifier outputs
+* Network, core and hold, cut at the averaging node
 * ---------------------------------------------------------------------------
 xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 +         samp_rst_top samp_rst amp vdd vddpix 0                 cr_network
-xcore     inp inn outp outn vcm ota_rst vdd 0 outp_core outn_core
-+                                                              ota_core_cut
+xcore     inp inn outp outn vcm ota_rst vdd 0 cm_sense cm_input  ota_core
 xhold     outp outn hold_p hold_n hold_track hold_rst vdd vddpix 0
 +                                                              sample_hold
 xwire_inp   inp   0  cparasitic  c=2f
@@ -63,11 +62,9 @@ xwire_outn  outn  0  cparasitic  c=4f
 xadc_p      hold_p 0 cparasitic  c=20f
 xadc_n      hold_n 0 cparasitic  c=20f
 
-* Double-injection probes, voltage in series and current into the amplifier side
-vprobe_p  outp_core  outp     dc 0 ac 0.5
-vprobe_n  outn_core  outn     dc 0 ac 0.5
-iprobe_p  0          outp_core dc 0 ac 0
-iprobe_n  0          outn_core dc 0 ac 0
+* Double-injection probes, voltage in series and current into the sense side
+vprobe    cm_sense   cm_input dc 0 ac 1
+iprobe    0          cm_sense dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * Charge state left by the reset phase
@@ -89,20 +86,18 @@ lfix_7b   xcore.x1.g7b   xcore.vb7   1e12
 .option rshunt=1e10
 
 .control
-save v(outp_core) v(outn_core) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(vdd_src)
+save v(cm_sense) v(cm_input) i(vprobe) v(vdd_src)
 op
 set logic_high = $&v(vdd_src)
 
 * Reset: CF shorted, hold disconnected; voltage, then current injection
 ac dec 20 1k 3g
-let tv = -(v(outp_core) + v(outn_core)) / (v(outp) + v(outn))
+let tv = -v(cm_sense) / v(cm_input)
 set voltage_run = $curplot
-alter vprobe_p acmag = 0
-alter vprobe_n acmag = 0
-alter iprobe_p acmag = 0.5
-alter iprobe_n acmag = 0.5
+alter vprobe acmag = 0
+alter iprobe acmag = 1
 ac dec 20 1k 3g
-let iy = i(vprobe_p) + i(vprobe_n)
+let iy = i(vprobe)
 let ti = -(iy - 1) / iy
 let t_reset = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 wrdata cmloop_reset.txt t_reset
@@ -117,19 +112,15 @@ foreach point 0 1 2
   let opposite = -shift
   alter vfix_p dc = $&opposite
   alter vfix_n dc = $&shift
-  alter vprobe_p acmag = 0.5
-  alter vprobe_n acmag = 0.5
-  alter iprobe_p acmag = 0
-  alter iprobe_n acmag = 0
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
   ac dec 20 1k 3g
-  let tv = -(v(outp_core) + v(outn_core)) / (v(outp) + v(outn))
+  let tv = -v(cm_sense) / v(cm_input)
   set voltage_run = $curplot
-  alter vprobe_p acmag = 0
-  alter vprobe_n acmag = 0
-  alter iprobe_p acmag = 0.5
-  alter iprobe_n acmag = 0.5
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
   ac dec 20 1k 3g
-  let iy = i(vprobe_p) + i(vprobe_n)
+  let iy = i(vprobe)
   let ti = -(iy - 1) / iy
   let t_amp = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
   wrdata cmloop_amp_{$point}.txt t_amp

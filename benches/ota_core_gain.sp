@@ -20,7 +20,7 @@ vota_rst  ota_rst    0        0
 * ---------------------------------------------------------------------------
 * Core and its bias loop
 * ---------------------------------------------------------------------------
-xdut      inp inn outp outn vcm ota_rst vdd 0  ota_core
+xdut      inp inn outp outn vcm ota_rst vdd 0 cm cm  ota_core
 
 lbias_p   outn       inp      1e12
 lbias_n   outp       inn      1e12

@@ -193,13 +193,22 @@ Rows that run at other rails or temperatures take the worst of those runs
 in each corner's column, and the Worst column is the worst of the three
 corners. "Extracted OTA core, other cells schematic" means that the drawn
 OTA core was simulated from its extracted netlist while the other cells of
-the bench were simulated as schematics. The OTA's own gain and saturation
-rows and the common-mode loop rows read devices of the core or cut a loop
-inside it, and find those devices in the extracted netlist by their
-terminals. The table below comes from a run in which those benches still
-built the core from its schematic subcells, as its last column shows. The
-noise is an estimate from .noise and the sampled kT/C of the netlist's
-capacitors, because ngspice has no periodic noise analysis.
+the bench were simulated as schematics. The OTA's saturation rows and the
+equations rows read the operating point of its devices on replicas, kit
+devices of the schematic's size whose terminals copy the device's nets in
+the extracted core. The replicas load nothing, so they take the drawn
+devices' bias, without the layout's junction areas and finger split. The
+common-mode loop rows cut the loop between the two halves of the averaging
+node (cm_sense and cm_input). That cut breaks every path through the sense,
+while the path from the outputs through CF, or through the reset switches,
+into the input pairs stays closed. Runs of signoff sim cmloop on the
+extracted core read 2.2 to 4.0 degrees more in amplify and 5.0 to 7.6
+degrees more in reset with this cut than with the cut at the amplifier
+drains of commit e4fca2e, which broke every path. The table below comes
+from a run in which those benches still built the core from its schematic
+subcells, as its last column shows. The noise is an estimate from .noise
+and the sampled kT/C of the netlist's capacitors, because ngspice has no
+periodic noise analysis.
 
 .. characteristics start
 
@@ -586,10 +595,13 @@ channel's 40 um strip. It passes the kit's DRC deck and LVS in
 The input pairs are common-centroid quads with dummies, the folding sources
 are interdigitated, the coupling capacitors are mirrored about the centre
 line, and the two averaging resistors are one interleaved array of 100
-rhigh segments. The other blocks are not drawn yet. Their areas are
-estimates: the sum of their capacitor plates, resistor bodies and
-transistor footprints from the netlists, scaled by the ratio of the drawn
-core's area to the same sum for the core (0.73).
+rhigh segments. The averaging node leaves the core as two pins side by side
+on Metal3 at its edge, cm_sense (the resistors and C1, C2) and cm_input
+(the sense inputs of the level shifters). The channel joins them, and the
+cmloop bench cuts the common-mode loop between them. The other blocks are
+not drawn yet. Their areas are estimates: the sum of their capacitor
+plates, resistor bodies and transistor footprints from the netlists, scaled
+by the ratio of the drawn core's area to the same sum for the core (0.73).
 
 .. list-table::
    :header-rows: 1

@@ -33,12 +33,12 @@ set devices {
     ota_M18a   n  0.5   0.13  xda    ota_rst  vss
     ota_M18b   n  0.5   0.13  xdb    ota_rst  vss
     cmfb_M2    n  4     1     su     vbn      vss
-    cmfb_M3    n  4     1     xu     cm       su
+    cmfb_M3    n  4     1     xu     cm_input su
     cmfb_M4    n  4     1     cmfbp  vcm      su
     cmfb_M5    p  3     0.8   xu     xu       vdd
     cmfb_M6    p  3     0.8   cmfbp  cmfbp    vdd
     cmfb_M7    n  4     1     sd     vbn      vss
-    cmfb_M8    n  6     1     xd     cm       sd
+    cmfb_M8    n  6     1     xd     cm_input sd
     cmfb_M9    n  6     1     yd     vcm      sd
     cmfb_M10   p  4     0.5   xd     xd       vdd
     cmfb_M11   p  4     0.5   yd     yd       vdd
@@ -71,16 +71,16 @@ set chains {
 # devices that they lie over, with the height above its rail, or their own
 # row above the devices
 set capacitors {
-    cmfb_C2    5.8   cm    outn  16.5  inputs_p  0.5
-    cmfb_C1    5.8   cm    outp  16.5  inputs_p  10.2
-    ota_Cf7a   15.5  g7a   d3b   2.8   1         0
-    ota_Cf7b   15.5  g7b   d3a   20.5  1         0
-    ota_Cf6a   17.3  g6a   d3b   1.0   2         0
-    ota_Cf6b   17.3  g6b   d3a   20.5  2         0
-    ota_Cf6c   17.3  g6a   d2b   1.0   3         0
-    ota_Cf6d   17.3  g6b   d2a   20.5  3         0
-    ota_Cda    38    outn  xda   0.4   4         0
-    ota_Cdb    38    outp  xdb   0.4   5         0
+    cmfb_C2    5.8   cm_sense  outn  16.5  inputs_p  0.5
+    cmfb_C1    5.8   cm_sense  outp  16.5  inputs_p  10.2
+    ota_Cf7a   15.5  g7a       d3b   2.8   1         0
+    ota_Cf7b   15.5  g7b       d3a   20.5  1         0
+    ota_Cf6a   17.3  g6a       d3b   1.0   2         0
+    ota_Cf6b   17.3  g6b       d3a   20.5  2         0
+    ota_Cf6c   17.3  g6a       d2b   1.0   3         0
+    ota_Cf6d   17.3  g6b       d2a   20.5  3         0
+    ota_Cda    38    outn      xda   0.4   4         0
+    ota_Cdb    38    outp      xdb   0.4   5         0
 }
 
 # Averaging resistors: segments of each, segment width and length
@@ -128,41 +128,52 @@ set rows [list \
 # Each reset clock has a trunk at each edge, so that its edges reach both
 # halves alike.
 set columns {
-    vss    {0.8 13.6 15.2 24.8 26.4}
-    vdd    39.2
-    cm     20.0
-    outn   19.0   outp   21.0
-    xda    18.0   xdb    22.0
-    d2b    17.0   d2a    23.0
-    d3b    16.0   d3a    24.0
-    g6a    14.4   g6b    25.6
-    g7a    12.8   g7b    27.2
-    inp    11.8   inn    28.2
-    vb6    11.0   vb7    29.0
-    tn     10.4   tp     29.6
-    cmfbn  9.8    cmfbp  30.2
-    su     9.2    sd     30.8
-    xu     8.6    xd     31.4
-    yd     8.0    vcm    32.0
-    vbn    7.4    vbp    32.6
-    src    6.8    kick   33.2
-    tap6   6.2    tap7   33.8
-    ota_rst {1.9 38.1}
-    rst_b  {2.5 37.5}
+    vss      {0.8 13.6 15.2 24.8 26.4}
+    vdd      39.2
+    cm_sense 20.0
+    outn     19.0   outp     21.0
+    xda      18.0   xdb      22.0
+    d2b      17.0   d2a      23.0
+    d3b      16.0   d3a      24.0
+    g6a      14.4   g6b      25.6
+    g7a      12.8   g7b      27.2
+    inp      11.8   inn      28.2
+    vb6      11.0   vb7      29.0
+    tn       10.4   tp       29.6
+    cmfbn    9.8    cmfbp    30.2
+    su       9.2    sd       30.8
+    xu       8.6    xd       31.4
+    yd       8.0    vcm      32.0
+    vbn      7.4    vbp      32.6
+    src      6.8    kick     33.2
+    tap6     6.2    tap7     33.8
+    ota_rst  {1.9 38.1}
+    rst_b    {2.5 37.5}
 }
 set wide {0.8 1.0 39.2 1.0}
 set pairs  {outn outp d2a d2b d3a d3b g6a g6b g7a g7b xda xdb inp inn}
 set clocks {ota_rst rst_b}
 set ports {inp inn outp outn vcm ota_rst vdd vss}
 
+# The averaging node of cmfb is split, so that a testbench can cut the
+# common-mode loop there: cm_sense holds the resistors and C1, C2, and
+# cm_input the gates of M3 and M8. cm_input is only its gate track in the
+# level shifters' row, which passes under the cm_sense trunk without a via.
+# The two pins sit side by side at that track's height, cm_input at x 22,
+# where no trunk passes, and the level above joins them. Pins at the cell's
+# edge were drawn first, but their tracks passed the reset clocks, and
+# settling at tt and 1.08 V went from 167.8 to 172.2 ns (signoff sim
+# settling, extracted core).
+set cm_input_pin 22.0
+
 # Inner nets that the benches probe, each labelled with the name that the
-# extraction gives it (subcell x1 is ota, x2 cmfb). The names then hold
-# even where the layout no longer matches the schematic.
+# extraction gives it (subcell x1 is ota). The names then hold even where
+# the layout no longer matches the schematic.
 set probed {
     x1_d2a  d2a    x1_d2b  d2b    x1_d3a  d3a    x1_d3b  d3b
     x1_g6a  g6a    x1_g6b  g6b    x1_g7a  g7a    x1_g7b  g7b
     x1_tn   tn     x1_tp   tp     x1_xda  xda    x1_xdb  xdb
-    x2_cm   cm     cmfbn   cmfbn  cmfbp   cmfbp
+    cmfbn   cmfbn  cmfbp   cmfbp
     vbn     vbn    vb6     vb6    vb7     vb7
 }
 
@@ -527,9 +538,9 @@ proc averaging {y0} {
         }
     }
 
-    # Ends: R1 and R2 from cm at rows 1 and 2, to outp and outn at the top
+    # Ends: R1 and R2 from cm_sense at rows 1 and 2, to outp and outn at the top
     inner [expr {$left - 0.58}] $left [lindex $ys 1] [lindex $ys 2] $half
-    terminal cm [expr {$left - 0.58}] [expr {([lindex $ys 1] + [lindex $ys 2]) / 2}] -1
+    terminal cm_sense [expr {$left - 0.58}] [expr {([lindex $ys 1] + [lindex $ys 2]) / 2}] -1
     terminal outn $left [lindex $ys end-2] -1
     terminal outp $left [lindex $ys end-1] -1
     return [expr {$yt + 1.05}]
@@ -597,8 +608,8 @@ dict lappend railpoints vss [tcl::mathfunc::max {*}[dict get $cappoints g6a] {*}
 # ---------------------------------------------------------------------------
 # Straps on Metal3 and trunks on Metal4
 # ---------------------------------------------------------------------------
-foreach net [dict keys $columns] {
-    set xs [dict get $columns $net]
+foreach net [concat [dict keys $columns] cm_input] {
+    set xs [expr {[dict exists $columns $net] ? [dict get $columns $net] : {}}]
     set points {}
     set levels [dict create]
     if {[dict exists $straps $net]} {
@@ -616,6 +627,7 @@ foreach net [dict keys $columns] {
         foreach x $xs {vias $x $y via3}
         lappend points $y
     }
+    if {[llength $xs] == 0} continue
     foreach source {railpoints cappoints} {
         if {[dict exists [set $source] $net]} {lappend points {*}[dict get [set $source] $net]}
     }
@@ -631,7 +643,7 @@ foreach net [dict keys $columns] {
     dict set trunks $net $low
 }
 foreach net [dict keys $straps] {
-    if {![dict exists $columns $net]} {error "net $net has no trunk"}
+    if {![dict exists $columns $net] && $net ne "cm_input"} {error "net $net has no trunk"}
 }
 
 # ---------------------------------------------------------------------------
@@ -651,6 +663,14 @@ foreach net $ports {
 }
 foreach {text net} $probed {
     trunk_label $net $text
+}
+
+# Pins of the split averaging node
+set level [lindex [dict get $straps cm_input] 0 0]
+foreach {net layer x} [list cm_sense metal4 [dict get $columns cm_sense] cm_input metal3 $cm_input_pin] {
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$level - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$level + 0.1}]]um
+    label $net c $layer
+    port make
 }
 
 file mkdir build/layout

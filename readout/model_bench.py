@@ -32,7 +32,7 @@ xdut col vcm hold_p hold_n ota_rst samp_sig_top samp_sig samp_rst_top samp_rst
 xadc_p hold_p 0 cparasitic c=20f
 xadc_n hold_n 0 cparasitic c=20f
 """
-CORE = "xcore inp inn outp outn vcm ota_rst vdd 0 ota_core\n"
+CORE = "xcore inp inn outp outn vcm ota_rst vdd 0 cm cm ota_core\n"
 GATES = ("g6a", "g6b", "g7a", "g7b")
 
 # Differential outputs of the gain table and of the hold charge, V
@@ -529,7 +529,7 @@ def model_parameters(folder, header, netlist):
     that the model does not take but the bench prints."""
     channel_devices = netlist_devices(CHANNEL, netlist)
     core_devices = netlist_devices(CORE, netlist)
-    loop_devices = netlist_devices("xcore inp inn outp_core outn_core vcm ota_rst vdd 0 ota_core", netlist)
+    loop_devices = netlist_devices("xcore inp inn outp_core outn_core vcm ota_rst vdd 0 cm cm ota_core", netlist)
 
     # Netlist capacitors; the extracted core's couplings come from the .ac
     # runs below. Each side is read. The differential output is the mean of the two

@@ -14,8 +14,9 @@ xsink     col vddpix vss                                       column_sink
 xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 +         samp_rst_top samp_rst amp vdd vddpix vss             cr_network
 
-* Amplifier with common-mode feedback
-xamp      inp inn outp outn vcm ota_rst vdd vss                ota_core
+* Amplifier with common-mode feedback, the two halves of its averaging
+* node joined on cm
+xamp      inp inn outp outn vcm ota_rst vdd vss cm cm          ota_core
 
 * Sample and hold
 xhold     outp outn hold_p hold_n hold_track hold_rst vdd vddpix vss

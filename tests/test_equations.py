@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from readout import equations as eq
-from readout import core_devices, equations_bench, loop_post
+from readout import equations_post, loop_post
 
 # Table 1 of the published design (S, F)
 M1 = eq.Device(gm=5.30e-3, gds=212e-6, gmb=679e-6, cgs=54e-15, cgd=9e-15, csb=17e-15, cdb=15e-15)
@@ -155,7 +155,7 @@ def test_plateau_and_crossing_of_a_single_pole(tmp_path):
     freq = np.logspace(2, 9, 281)
     gain, pole = 2000.0, 20e3
     write_response(tmp_path / "open_loop.txt", freq, gain / (1 + 1j * freq / pole))
-    plateau, crossing = equations_bench.plateau_and_crossing(tmp_path / "open_loop.txt")
+    plateau, crossing = equations_post.plateau_and_crossing(tmp_path / "open_loop.txt")
     assert plateau == pytest.approx(gain / abs(1 + 1j * 1e3 / pole), rel=1e-3)
     assert crossing == pytest.approx(pole * math.sqrt(gain**2 - 1), rel=5e-3)
 
@@ -163,24 +163,22 @@ def test_plateau_and_crossing_of_a_single_pole(tmp_path):
 def test_plateau_rejects_a_response_that_never_falls(tmp_path):
     freq = np.logspace(2, 9, 141)
     write_response(tmp_path / "flat.txt", freq, np.full(freq.size, 10 + 0j))
-    with pytest.raises(equations_bench.BenchError):
-        equations_bench.plateau_and_crossing(tmp_path / "flat.txt")
+    with pytest.raises(equations_post.BenchError):
+        equations_post.plateau_and_crossing(tmp_path / "flat.txt")
 
 
-def test_coupling_capacitor_is_found_on_its_gate_net():
-    netlist = "\n".join([
-        ".subckt ota_core inp inn outp outn vcm ota_rst vdd vss",
-        "X3 x1_g7a x1_d3b cap_cmim l=15u w=15u",
-        "X4 x1_d2b x1_g6a cap_cmim l=24.5u w=24.5u",
-        "Cw0 x1_g6a vss 2e-15",
-        ".ends",
-    ])
-    leaves = core_devices.flatten("xdut", netlist)
-    assert equations_bench.coupling_capacitors(leaves, "xdut.x1_g6a") == [("24.5u", "24.5u")]
-    split = core_devices.flatten("xdut", netlist.replace(".ends", "X5 x1_g6a x1_d3b cap_cmim l=10u w=10u\n.ends"))
-    assert equations_bench.coupling_capacitors(split, "xdut.x1_g6a") == [("24.5u", "24.5u"), ("10u", "10u")]
-    with pytest.raises(equations_bench.BenchError):
-        equations_bench.coupling_capacitors(leaves, "xdut.x1_g9a")
+def test_device_is_read_from_the_printed_values():
+    names = equations_post.QUANTITIES
+    values = {f"m2a_{name}": 1e-15 * (index + 1) for index, name in enumerate(names)}
+    values["m2a_gm"], values["m2a_gds"] = 5e-4, -2e-5
+    device = equations_post.device(values, "m2a")
+    assert device.gm == pytest.approx(5e-4)
+    assert device.gds == pytest.approx(2e-5)
+    assert device.cgs == pytest.approx(1e-15 * (4 + 6))
+    assert device.cdb == pytest.approx(1e-15 * (10 + 11))
+    del values["m2a_cjd"]
+    with pytest.raises(ValueError):
+        equations_post.device(values, "m2a")
 
 
 def loop_files(folder, margins_amp, margin_reset, crossings_amp=(10e6, 10e6, 10e6)):

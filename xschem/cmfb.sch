@@ -13,12 +13,16 @@ T {down shifter, cmfbn rises with the output common mode} 880 -640 0 0 0.3 0.3 {
 T {R1 and R2 are vector instances of fifty rhigh segments each,
 interleaved in the layout. C1 and C2 bypass the segments'
 capacitance to the substrate, which slows a common-mode step.} -640 -100 0 0 0.25 0.25 {}
+T {averaging node out as cm_sense and back
+as cm_input, joined by the level above,
+so that a testbench can cut the loop there} -60 -360 0 0 0.2 0.2 {}
 
 N -640 -460 -160 -460 {lab=outp}
 N -160 -460 -160 -410 {lab=outp}
-N -160 -350 -160 -300 {lab=cm}
-N -160 -300 220 -300 {lab=cm}
-N -160 -300 -160 -250 {lab=cm}
+N -160 -350 -160 -300 {lab=cm_sense}
+N -160 -300 -60 -300 {lab=cm_sense}
+N -160 -300 -160 -250 {lab=cm_sense}
+N 120 -300 220 -300 {lab=cm_input}
 N -160 -190 -160 -140 {lab=outn}
 N -640 -140 -160 -140 {lab=outn}
 
@@ -80,20 +84,21 @@ C {iopin.sym} 1620 -380 0 0 {name=p5 lab=cmfbn}
 C {iopin.sym} 680 -410 0 0 {name=p6 lab=cmfbp}
 C {iopin.sym} 200 -560 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 200 0 0 1 {name=p8 lab=vss}
+C {iopin.sym} -60 -300 0 0 {name=p9 lab=cm_sense}
+C {iopin.sym} 120 -300 0 1 {name=p10 lab=cm_input}
 
 C {sg13g2_pr/rhigh.sym} -480 -380 0 1 {name=R1_[1..50] w=0.5u l=34u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {5 MOhm in 50 segments} -470 -392 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 -410 0 1 {name=l1 lab=outp,a[1..49]}
-C {lab_pin.sym} -480 -350 0 1 {name=l2 lab=a[1..49],cm}
+C {lab_pin.sym} -480 -350 0 1 {name=l2 lab=a[1..49],cm_sense}
 C {sg13g2_pr/rhigh.sym} -480 -220 2 0 {name=R2_[1..50] w=0.5u l=34u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {twin of R1} -470 -232 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 -190 0 1 {name=l3 lab=outn,b[1..49]}
-C {lab_pin.sym} -480 -250 0 1 {name=l4 lab=b[1..49],cm}
+C {lab_pin.sym} -480 -250 0 1 {name=l4 lab=b[1..49],cm_sense}
 C {sg13g2_pr/cap_cmim.sym} -160 -380 2 1 {name=C1 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
 T {Ca, 50 fF, small for rail ramps} -145 -445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -160 -220 0 0 {name=C2 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
 T {twin of C1} -145 -180 0 0 0.2 0.2 {}
-C {lab_wire.sym} 0 -300 0 0 {name=l5 lab=cm}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -460 0 0 {name=M5 l=0.8u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twin of M6} 270 -415 0 0 0.2 0.2 {}
@@ -120,7 +125,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -460 0 1 {name=M10 l=0.5u w=4u ng=1 m=1 mode
 T {load} 1230 -415 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -300 0 1 {name=M8 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sense input} 1230 -255 0 1 0.2 0.2 {}
-C {lab_pin.sym} 1280 -300 0 1 {name=l9 lab=cm}
+C {lab_pin.sym} 1280 -300 0 1 {name=l9 lab=cm_input}
 C {lab_wire.sym} 1080 -300 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -140 0 0 {name=M7 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {7 uA tail, long as M2} 1155 -160 0 0 0.2 0.2 {}

@@ -32,12 +32,13 @@ N 160 5 160 250 {lab=vb7}
 N 160 250 100 250 {lab=vb7}
 N -320 25 -100 25 {lab=ota_rst}
 N -320 230 -100 230 {lab=vcm}
-N -100 -280 -120 -280 {lab=vdd}
 N 100 -280 220 -280 {lab=vss}
 N 100 25 220 25 {lab=vdd}
 N -100 45 -120 45 {lab=vss}
 N -100 270 -220 270 {lab=vdd}
 N 100 270 120 270 {lab=vss}
+N -100 -300 -320 -300 {lab=cm_sense}
+N 100 -300 320 -300 {lab=cm_input}
 
 C {iopin.sym} -320 -55 0 1 {name=p1 lab=inp}
 C {iopin.sym} 320 -55 0 0 {name=p2 lab=inn}
@@ -45,14 +46,16 @@ C {iopin.sym} -320 -120 0 1 {name=p3 lab=outp}
 C {iopin.sym} 320 -120 0 0 {name=p4 lab=outn}
 C {iopin.sym} -320 230 0 1 {name=p5 lab=vcm}
 C {iopin.sym} -320 25 0 1 {name=p6 lab=ota_rst}
-C {iopin.sym} -320 -300 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -320 280 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -320 330 0 1 {name=p8 lab=vss}
+C {iopin.sym} -320 -300 0 1 {name=p9 lab=cm_sense}
+C {iopin.sym} 320 -300 0 0 {name=p10 lab=cm_input}
 
 C {ota.sym} 0 0 0 0 {name=X1}
 T {amplifier} 210 60 0 0 0.25 0.25 {}
 C {cmfb.sym} 0 -260 2 1 {name=X2}
 T {common-mode sense
-and level shifters} 210 -320 0 0 0.25 0.25 {}
+and level shifters} 250 -260 0 0 0.25 0.25 {}
 C {lab_pin.sym} -100 -240 0 0 {name=l1 lab=vcm}
 C {lab_pin.sym} 100 -240 0 1 {name=l2 lab=vbn}
 C {ota_bias.sym} 0 260 0 0 {name=X3}
@@ -60,7 +63,7 @@ T {reference and
 cascode levels} 210 290 0 0 0.25 0.25 {}
 C {lab_pin.sym} 100 230 0 1 {name=l3 lab=vbn}
 
-C {vdd.sym} -120 -280 0 0 {name=l4 lab=vdd global=false}
+C {lab_pin.sym} -100 -280 0 0 {name=l4 lab=vdd}
 C {gnd.sym} 220 -280 0 0 {name=l5 lab=vss global=false}
 C {vdd.sym} 220 25 0 0 {name=l6 lab=vdd global=false}
 C {gnd.sym} -120 45 0 0 {name=l7 lab=vss global=false}

@@ -30,11 +30,14 @@ simulates its extracted netlist, gain error and settling among them; the
 other cells are simulated as schematics (xschem cells and the hand-written
 channel above them). Sign-off calls a row met on the schematic whenever a
 bench holds any schematic cell, so rows that hold the extracted core say so
-too. The benches ota_op, equations and cmloop read devices of the core or
-cut a loop inside it, and find those devices in the extracted netlist by
-their terminals. The table below comes from a run in which those three
-benches still built the core from its schematic subcells, as its last
-column shows. The real-number model (`model/channel_model.sv`)
+too. The benches ota_op and equations read the operating point of core
+devices on replicas, kit devices of the schematic's size whose terminals
+copy the device's nets in the extracted core. The bench cmloop cuts the
+common-mode loop between the two halves of the averaging node, which the
+core brings out as the pins cm_sense and cm_input. The table below comes
+from a run in which those three benches still built the core from its
+schematic subcells, as its last column shows.
+The real-number model (`model/channel_model.sv`)
 takes its parameters from block runs at each corner, the extracted core
 among them, and is compared with a transistor read by the bench model. The noise
 figure is an estimate from .noise and the sampled kT/C of the netlist's
