@@ -161,7 +161,13 @@ def leaves():
 
 
 def pinned_in_full(nodes, devices):
-    """Fails unless every capacitor and gate on an island ends on a pinned node or a rail."""
+    """Fails unless every pinned node and test site is a net of the netlist,
+    and every capacitor and gate on an island ends on a pinned node or a rail."""
+    nets = {net for device in devices for net in device.nets}
+    named = set(nodes.values()) | {net for pair in sites().values() for net in pair}
+    stale = sorted(named - nets - set(RAILS))
+    if stale:
+        raise ValueError(f"the noise decks name {', '.join(stale)}, which the netlist does not hold")
     allowed = set(nodes.values()) | set(RAILS)
     for name in ISLANDS:
         island = nodes[name]

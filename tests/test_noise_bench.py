@@ -86,3 +86,9 @@ def test_resistor_rise_and_cut():
     assert noise_bench.resistor_rise(frequency, {"r1": falling, "r2": rising}) > 10
     above = noise_bench.cut_size(frequency, {"r1": falling}, noise_bench.RESISTOR_LIMIT)
     assert 0 < above < noise_bench.cut_size(frequency, {"r1": falling}, 1e6)
+
+
+def test_pinned_in_full_rejects_a_stale_node():
+    nodes = {name: f"xdut.{name}" for name in noise_bench.ISLANDS + noise_bench.CONTROLS}
+    with pytest.raises(ValueError):
+        noise_bench.pinned_in_full(nodes, [hierarchy.Device("xdut.c1", "c", ("xdut.inp", "0"), {"value": "1f"})])

@@ -56,7 +56,7 @@ vpin_d3a      xdut.xamp.x1_d3a      0  dc 0 ac 0
 vpin_d3b      xdut.xamp.x1_d3b      0  dc 0 ac 0
 vpin_tn       xdut.xamp.x1_tn       0  dc 0 ac 0
 vpin_tp       xdut.xamp.x1_tp       0  dc 0 ac 0
-vpin_cm       xdut.xamp.x2_cm       0  dc 0 ac 0
+vpin_cm       xdut.cm       0  dc 0 ac 0
 vpin_xd       xdut.xamp.x2_xd       0  dc 0 ac 0
 vpin_xu       xdut.xamp.x2_xu       0  dc 0 ac 0
 vpin_yd       xdut.xamp.x2_yd       0  dc 0 ac 0

@@ -50,7 +50,7 @@ bcharge charge 0 v = {w_inp}*v(xdut.inp) + {w_inn}*v(xdut.inn)
 + + {w_d2a}*v(xdut.xamp.x1_d2a) + {w_d2b}*v(xdut.xamp.x1_d2b)
 + + {w_d3a}*v(xdut.xamp.x1_d3a) + {w_d3b}*v(xdut.xamp.x1_d3b)
 + + {w_tn}*v(xdut.xamp.x1_tn) + {w_tp}*v(xdut.xamp.x1_tp)
-+ + {w_cm}*v(xdut.xamp.x2_cm) + {w_xd}*v(xdut.xamp.x2_xd) + {w_xu}*v(xdut.xamp.x2_xu)
++ + {w_cm}*v(xdut.cm) + {w_xd}*v(xdut.xamp.x2_xd) + {w_xu}*v(xdut.xamp.x2_xu)
 + + {w_yd}*v(xdut.xamp.x2_yd) + {w_kick}*v(xdut.xamp.x3_kick)
 + + {w_tap7}*v(xdut.xamp.x3_tap7) + {w_vbp}*v(xdut.xamp.x3_vbp)
 + + {w_ota_rst}*v(ota_rst) + {w_rst_b}*v(xdut.xamp.x1_rst_b)
@@ -69,7 +69,7 @@ print v(xdut.inp) v(xdut.inn) v(xdut.xamp.x1_g6a) v(xdut.xamp.x1_g6b)
 + v(xdut.xnetwork.top_p) v(xdut.xnetwork.top_n) v(xdut.xamp.cmfbn) v(xdut.xamp.cmfbp)
 + v(xdut.xamp.vb6) v(xdut.xamp.vb7) v(xdut.xamp.vbn)
 + v(xdut.xamp.x1_d2a) v(xdut.xamp.x1_d2b) v(xdut.xamp.x1_d3a) v(xdut.xamp.x1_d3b)
-+ v(xdut.xamp.x1_tn) v(xdut.xamp.x1_tp) v(xdut.xamp.x2_cm) v(xdut.xamp.x2_xd)
++ v(xdut.xamp.x1_tn) v(xdut.xamp.x1_tp) v(xdut.cm) v(xdut.xamp.x2_xd)
 + v(xdut.xamp.x2_xu) v(xdut.xamp.x2_yd) v(xdut.xamp.x3_kick) v(xdut.xamp.x3_tap7)
 + v(xdut.xamp.x3_vbp)
 
