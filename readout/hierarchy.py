@@ -141,15 +141,10 @@ def resolve(node, leaves):
     raise ValueError(f"no node {node} in the netlist")
 
 
-def find(path, leaves):
-    for device in leaves:
-        if device.path == path:
-            return device
-    raise ValueError(f"no device {path} in the netlist")
-
-
-def node_pattern(node):
-    """A node name as ngspice accepts it in an expression."""
-    if not re.fullmatch(r"[\w.]+", node):
-        raise ValueError(f"node {node!r} cannot be written in an expression")
-    return node
+def spice_number(text):
+    """A plain SPICE value, as an extracted netlist writes it (4.4e-17, 12f)."""
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.lower())
+    if not found:
+        raise ValueError(f"cannot read the value {text!r}")
+    scale = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(found.group(1)) * scale[found.group(2)]

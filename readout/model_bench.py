@@ -233,15 +233,6 @@ def simulate(folder, name, text, needed=()):
     return finish(folder, name, start(folder, name, text), needed)
 
 
-def spice_number(text):
-    """A plain SPICE value, as an extracted netlist writes it (4.4e-17, 12f)."""
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.lower())
-    if not found:
-        raise ValueError(f"cannot read the value {text!r}")
-    scale = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    return float(found.group(1)) * scale[found.group(2)]
-
-
 def capacitor_deck(model, parameters):
     return f"""* capacitor value
 .include {os.environ["SIGNOFF_HEADER"]}
@@ -267,7 +258,7 @@ class Capacitors:
 
     def value(self, device):
         if device.model == "c":
-            return spice_number(device.values["value"])
+            return hierarchy.spice_number(device.values["value"])
         if device.model == "cap_cmim":
             keys = ("w", "l")
         elif device.model == "cparasitic":

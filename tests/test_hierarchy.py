@@ -65,14 +65,3 @@ def test_subcircuits_rejects(text):
 def test_devices_rejects_wrong_port_count():
     with pytest.raises(ValueError):
         flat("xtop in out 0 pair")
-
-
-def test_find_rejects_unknown():
-    with pytest.raises(ValueError):
-        hierarchy.find("xtop.x3.xm1", flat())
-
-
-def test_node_pattern():
-    assert hierarchy.node_pattern("xdut.xamp.x1.g6a") == "xdut.xamp.x1.g6a"
-    with pytest.raises(ValueError):
-        hierarchy.node_pattern("v(a)")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from readout import hierarchy
-from readout.noise_bench import spice_number
+from readout.hierarchy import spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
