@@ -32,12 +32,13 @@ def test_devices_paths_and_nets():
     assert [device.path for device in devices] == [
         "xtop.x1.xm1", "xtop.x1.xm2", "xtop.x1.xc1", "xtop.x1.r1",
         "xtop.x2.xm1", "xtop.x2.xm2", "xtop.x2.xc1", "xtop.x2.r1", "xtop.xcw1"]
-    second = hierarchy.find("xtop.x2.xm2", devices)
+    by_path = {device.path: device for device in devices}
+    second = by_path["xtop.x2.xm2"]
     assert second.model == "sg13_lv_pmos"
     assert second.nets == ("out", "xtop.mid", "vdd", "vdd")
     assert second.values["l"] == "0.13u"
-    assert hierarchy.find("xtop.x1.r1", devices).nets == ("xtop.mid", "xtop.x1.tap")
-    assert hierarchy.find("xtop.xcw1", devices).nets == ("xtop.mid", "0")
+    assert by_path["xtop.x1.r1"].nets == ("xtop.mid", "xtop.x1.tap")
+    assert by_path["xtop.xcw1"].nets == ("xtop.mid", "0")
 
 
 def test_capacitors_at():
