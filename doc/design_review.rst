@@ -342,6 +342,22 @@ and the open beam and are not yet answered.
      - Bench refresh; rows refresh_injection and refresh_time at every
        corner, refresh_injection_low_supply and refresh_time_low_supply
        at vdd 1.08 V; signoff/pending.
+   * - T5
+     - Benches ota_op, equations and cmloop built the core from its
+       schematic subcells, so the OTA's gain and saturation rows and the
+       thinnest common-mode margin (53.4 degrees at ff, -40 C) never saw
+       the layout, and the channel was never read at ff_hot with 1.08 V.
+     - medium
+     - The layout labels the core's inner nets. ota_op and equations read
+       device operating points on replicas whose terminals copy the
+       labelled nets, and cmloop cuts the loop between the two new ports
+       cm_sense and cm_input of the drawn core, which the channel joins.
+       The thinnest common-mode margin on the extracted core is 48.8
+       degrees at ff_hot, -40 C. The crossings have not been run again on
+       the extracted core.
+     - Rows ota_gain, ota_saturation and their supply rows, equations_gain,
+       equations_ugf and the cm_phase_margin rows on the extracted core;
+       row gain_error_low_supply; tests/test_replicas.py.
 
 5. Plan for the OTA's current and the capacitor scale
 =====================================================

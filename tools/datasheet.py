@@ -52,6 +52,7 @@ LINE = re.compile(r"^(\w+) = (\S+)$")
 ROWS = [
     "function",
     "gain_error",
+    "gain_error_low_supply",
     "settling",
     "settling_low_supply",
     "phase_margin_temps",
@@ -75,6 +76,8 @@ ROWS = [
     "switch_on_resistance",
     "shifter_delay",
     "shifter_thin_oxide",
+    "refresh_injection",
+    "refresh_time",
 ]
 
 

@@ -174,7 +174,7 @@ record is in `doc/crossings.rst`.
 |---|---|
 | `xschem/` | Leaf cells as drawn xschem schematics and their symbols |
 | `spice/` | The channel above the leaf cells, hand-written SPICE |
-| `benches/` | ngspice decks, one for each bench of the sign-off configuration |
+| `benches/` | ngspice decks, one for each bench of the sign-off configuration; `benches/noise` holds the noise bench's decks |
 | `readout/` | Python measurement code, bench scripts and the published OTA equations |
 | `rtl/`, `tb/` | The sequencer and its testbenches |
 | `model/` | The real-number SystemVerilog model of the channel and its row-read testbench |
