@@ -496,3 +496,19 @@ group over the two amplify phases.
 
 The refresh switches are unchanged, and the four rows are listed in
 signoff/pending.
+
+38. Common-mode cut pins routed past the reset clocks
+=====================================================
+
+The averaging node of the common-mode sense was split into cm_sense and
+cm_input, two ports of the drawn core that the channel joins, so that the
+common-mode loop can be cut on the extracted core. Both halves were first
+run on Metal3 to the right edge of the cell, past the ota_rst and rst_b
+wiring, which raised the coupling from ota_rst into the node from 0.17 to
+0.44 fF. Settling at tt went from 150.9 to 152.7 ns and at 1.08 V from
+167.8 to 172.2 ns; with that coupling set back to its old value in a copy
+of the extracted netlist, settling at 1.08 V returned to 167.7 ns. The two
+pins are now labels side by side where the gate track of cm_input crosses
+under the cm_sense trunk, inside the cell, and the extracted capacitances
+and the settling, start-up and loop figures at tt match those before the
+split (signoff sim at tt, extracted core).
