@@ -486,7 +486,10 @@ def hold_injection_deck(header, netlist, channel_devices):
 
     The inductors set the charge state at the operating point and stay open
     for the 60 ns of each run; at 1 H a millivolt across one for that time
-    moves less than 1e-17 C, and larger values stall the time step.
+    moves less than 1e-17 C, and larger values stall the time step. At
+    ss_cold the operating point of the extracted core is singular at the
+    rhigh strings of the common-mode sense unless every node has a shunt;
+    1e12 Ohm moves a 1 pF hold by less than 1e-7 of its level in 60 ns.
     """
     steps = []
     for index, out in enumerate(HOLD_OUTPUTS):
@@ -507,6 +510,7 @@ lfix_n    xdut.outp  fix_n     1
 vfix_n    fix_n      xdut.inn  dc 0
 lbottom_p xdut.xnetwork.bot_p  col  1
 lbottom_n xdut.xnetwork.bot_n  col  1
+.option rshunt=1e12
 """ + gate_holders("xdut.xamp", channel_devices, "1") + ".control\nset num_threads=1\n"
             + "\n".join(steps) + "\n.endc\n.end\n")
 
