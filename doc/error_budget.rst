@@ -148,7 +148,8 @@ the held output as b e(t2) - a e(t1), with::
 
 Because the CS top plates were sampled to vcm and not to the OTA input, the
 two coefficients differ by 1 + CS/CF = 3, and the OTA's low-frequency noise
-does not cancel. The capacitances below are the bench's at tt and 85 C.
+does not cancel. The capacitances below are the bench's at tt and 85 C
+(CS from bench model at tt).
 
 .. list-table::
    :header-rows: 1
@@ -161,22 +162,22 @@ does not cancel. The capacitances below are the bench's at tt and 85 C.
      - 503 fF
      - Four cap_cmim units of cr_network
    * - CF
-     - 251 fF
+     - 251.7 fF
      - Two cap_cmim units
    * - COS
      - 90.2 fF
      - One cap_cmim
    * - Cin
-     - 138 fF
+     - 142.3 fF
      - Input node with its neighbours pinned, less CF and COS
    * - Ctop
-     - 509 fF
+     - 508.9 fF
      - Top plate with the bottom plate on the column
    * - a
-     - 0.91
+     - 0.92
      - (COS + Cin) / CF
    * - b
-     - 3.93
+     - 3.95
      - 1 + (Ctop + COS + Cin) / CF
 
 **Cascode gates.** The gates of M6 and M7 are refreshed during ota_rst and
@@ -193,9 +194,9 @@ where the island integrates). The reset instant's share is then::
 
 with Qs written from the island's charge for a volt on each pinned node
 (islands.sp). The deck that pins them is checked against the netlist: every
-capacitor and every gate on an island must end on a pinned node or a rail. At tt Gs is 3.96 V/pC for each OTA input (1/CF within
-0.5%), 0.72 V/pC for the M7 gates, 0.05 V/pC for the M6 gates and nothing
-for the reset load. A transient at ff_hot checks x1: a 100 nA current
+capacitor and every gate on an island must end on a pinned node or a rail.
+At tt Gs is 3.96 V/pC for each OTA input (1/CF within 0.5%), 0.54 V/pC for
+the M7 gates, 0.02 V/pC for the M6 gates and nothing for the reset load. A transient at ff_hot checks x1: a 100 nA current
 across M2a's channel during reset only moves the held output by -0.111 mV,
 x1 predicts -0.106 mV, and the summing-node charge alone -0.160 mV. The
 same current in amplify only gives +0.490 mV against the amplify deck's
@@ -303,9 +304,9 @@ gives 44 uV at 2 fF of gate load on the photodiode.
 -----------
 
 The lines of the budget and the bench's figures at 85 C are given below,
-from the CI run of commit b9fcb3c (bench noise, extracted OTA core, the
+from the CI run of commit f2e31f6 (bench noise, extracted OTA core, the
 other cells as schematics). The weighted figures are the row's; the
-unweighted ones, in brackets, are ngspice's own integrals, each instant
+unweighted ones, in brackets, are the bench's integrals of each instant
 alone.
 
 .. list-table::
@@ -319,34 +320,36 @@ alone.
      - ff_hot (uV)
    * - kT/C of the two samples on CS
      - 141
-     - 141.1
-     - 134.6
+     - 141.2
+     - 134.9
      - 148.7
    * - Pixel and sink, two samples (unweighted)
      - 80
-     - 114.3 (105.5)
-     - 104.6 (100.0)
-     - 125.3 (111.4)
+     - 114.4 (105.5)
+     - 104.7 (100.0)
+     - 125.5 (111.5)
    * - OTA, switches and hold, reset and hold instants (unweighted reset, amplify)
      - 170
-     - 222.0 (132.1, 181.3)
-     - 174.5 (125.7, 123.5)
-     - 227.2 (140.0, 181.9)
+     - 227.1 (143.1, 182.6)
+     - 179.2 (134.2, 124.7)
+     - 234.6 (154.3, 183.4)
    * - Total (row at most 300)
      - 235
-     - 286.8
-     - 243.9
-     - 299.0
+     - 290.9
+     - 247.5
+     - 304.8
 
-The row is met at every corner, at ff_hot by 1.0 uV. The pixel and sink
-line and the OTA line are both over their budget lines, and the kT/C line
-takes what the budget gave it. The largest devices at ff_hot are the CF
-shorting switches of the network M19 and M17 (81.3 and 79.0 uV, the kT/C
-that the CF switch leaves on the OTA's input node), the PMOS folding
-sources M8a and M8b (69.5 and 69.3 uV) and the NMOS input devices M2a and
-M2b (65.8 uV each). The bench recomputes every one of these figures from
-the netlist that it is given, and the datasheet, section 6, carries the
-same figures for each corner.
+The row is met at tt and ss_cold and missed at ff_hot by 4.8 uV, where it
+is listed in signoff/pending. The pixel and sink line and the OTA line are
+both over their budget lines, and the kT/C line takes what the budget gave
+it. The largest devices at ff_hot are the CF shorting switches of the
+network M19 and M17 (94.0 and 91.8 uV, the kT/C that the CF switch leaves
+on the OTA's input node), the PMOS folding sources M8a and M8b (67.3 and
+67.1 uV) and the NMOS input devices M2a and M2b (66.1 uV each). The bench
+recomputes every one of these figures from the netlist that it is given,
+and the datasheet, section 6, carries the same figures for each corner.
+The plan that would win the margin back is in the design review, section
+5, with its review.
 
 4. Power
 ========
