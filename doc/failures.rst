@@ -512,3 +512,16 @@ pins are now labels side by side where the gate track of cm_input crosses
 under the cm_sense trunk, inside the cell, and the extracted capacitances
 and the settling, start-up and loop figures at tt match those before the
 split (signoff sim at tt, extracted core).
+
+39. Model bench stalled at ss_cold
+==================================
+
+After the common-mode cut ports were added, the model bench's hold-charge
+deck found no operating point at ss_cold: ngspice reported a singular
+matrix at a node of the rhigh sense strings, failed every stepping method
+and ran its transient operating point until the bench's 30 minutes were
+up, so model_agreement gave no value in the CI run of commit f2e31f6. The
+deck now puts a 1e12 Ohm shunt on every node, which moves a 1 pF hold by
+less than 1e-7 of its level over the 60 ns that it reads. Run outside CI
+with signoff sim, the bench then took about 6 minutes a corner and gave
+model_agreement 0.062 % at ss_cold and 0.063 % at ff_hot.
