@@ -682,8 +682,8 @@ extracted core (bench loop).
 
 The output noise densities at 85 C and typical process, before the
 weights of the sampling instants, and the largest weighted contributions
-(bench noise, extracted core, run outside CI of commit a84b9ba's noise
-decks). The reset curve's rise above 1 GHz is the models' induced gate
+(bench noise at tt, extracted core, a signoff sim run outside CI). The
+reset curve's rise above 1 GHz is the models' induced gate
 noise, which the figure does not count.
 
 .. image:: noise_spectrum.png
