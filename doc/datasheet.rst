@@ -204,9 +204,7 @@ while the path from the outputs through CF, or through the reset switches,
 into the input pairs stays closed. Runs of signoff sim cmloop on the
 extracted core read 2.2 to 4.0 degrees more in amplify and 5.0 to 7.6
 degrees more in reset with this cut than with the cut at the amplifier
-drains of commit e4fca2e, which broke every path. The table below comes
-from a run in which those benches still built the core from its schematic
-subcells, as its last column shows. The noise is an estimate from .noise
+drains of commit e4fca2e, which broke every path. The noise is an estimate from .noise
 and the sampled kT/C of the channel's capacitors, because ngspice has no
 periodic noise analysis. Every generator is integrated to 20 GHz except
 the models' induced gate noise, which is cut at 1 GHz, and the figure is
@@ -214,7 +212,7 @@ referred to the column by the transistor gain at the same corner.
 
 .. characteristics start
 
-The table below was written by tools/datasheet.py from the figures that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c left in build/signoff/channel/spec/values.csv. Each corner's column is the worst over the temperatures and rails that the row runs at that corner. A row marked missed is listed in signoff/pending.
+The table below was written by tools/datasheet.py from the figures that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 8dafa07 left in build/signoff/channel/spec/values.csv. Each corner's column is the worst over the temperatures and rails that the row runs at that corner. A row marked missed is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -230,18 +228,26 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - Simulated on
    * - Whole channel reads three rows
      - at most 2
-     - 1.112
-     - 0.9352
-     - 1.387
-     - 1.387
+     - 1.111
+     - 0.9379
+     - 1.383
+     - 1.383
      - %
      - extracted OTA core, other cells schematic
    * - Double-sampled gain error, 400 mV column step
      - at most 2
-     - 0.6186
-     - 0.6156
-     - 0.8409
-     - 0.8409
+     - 0.6192
+     - 0.6179
+     - 0.8324
+     - 0.8324
+     - %
+     - extracted OTA core, other cells schematic
+   * - Double-sampled gain error, 400 mV column step, core rail at 1.08 V
+     - at most 2
+     - 0.7385
+     - 0.5661
+     - 1.189
+     - 1.189
      - %
      - extracted OTA core, other cells schematic
    * - Settling to 0.1 % of the final output after the amplify edge
@@ -286,20 +292,20 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - extracted OTA core, other cells schematic
    * - Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C
      - at least 45
-     - 57.24
-     - 63.54
-     - 53.44
-     - 53.44
+     - 52.59
+     - 59.79
+     - 48.79
+     - 48.79
      - deg
-     - schematic
+     - extracted OTA core, other cells schematic
    * - Common-mode loop phase margin in the reset configuration, -40 and 85 C
      - at least 45
-     - 72.12
-     - 79.17
-     - 66.81
-     - 66.81
+     - 71.82
+     - 81.09
+     - 66.83
+     - 66.83
      - deg
-     - schematic
+     - extracted OTA core, other cells schematic
    * - Output common mode 1 us after a 10 us rail ramp
      - at most 20
      - 1.963
@@ -308,12 +314,12 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 14.39
      - mV
      - extracted OTA core, other cells schematic
-   * - Column-referred noise at 85 C, .noise plus sampled kT/C
+   * - Column-referred noise at 85 C, .noise plus sampled kT/C (missed)
      - at most 300
-     - 286.8
-     - 243.9
-     - 299
-     - 299
+     - 290.9
+     - 247.5
+     - 304.8
+     - 304.8
      - uV
      - extracted OTA core, other cells schematic
    * - Power from both rails
@@ -327,9 +333,9 @@ The table below was written by tools/datasheet.py from the figures that the CI r
    * - Model gain against transistor gain
      - at most 0.3
      - 0.06001
-     - 0.06252
-     - 0.06305
-     - 0.06305
+     - 0.06182
+     - 0.06314
+     - 0.06314
      - %
      - model against a transistor read, extracted OTA core
    * - INL over full swing, share of full scale
@@ -351,35 +357,35 @@ The table below was written by tools/datasheet.py from the figures that the CI r
    * - OTA differential DC gain, outputs at vcm plus and minus 0.2 V (missed)
      - at least 60
      - 59.56
-     - 58.4
-     - 58.9
-     - 58.4
+     - 58.52
+     - 58.79
+     - 58.52
      - dB
-     - schematic
+     - extracted OTA core
    * - Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V (missed)
      - at least 50
-     - 55.71
-     - 28.75
-     - 16.68
-     - 16.68
+     - 55.64
+     - 28.93
+     - 17.45
+     - 17.45
      - mV
-     - schematic
+     - extracted OTA core
    * - OTA differential DC gain, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V (missed)
      - at least 60
-     - 55.49
-     - 58.4
-     - 50.87
-     - 50.87
+     - 55.58
+     - 58.52
+     - 50.96
+     - 50.96
      - dB
-     - schematic
+     - extracted OTA core
    * - Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V (missed)
      - at least 50
-     - 16.9
-     - 28.75
-     - -18.85
-     - -18.85
+     - 16.62
+     - 28.93
+     - -18.94
+     - -18.94
      - mV
-     - schematic
+     - extracted OTA core
    * - Column at full scale with the hard reset
      - at least 1.2
      - 1.71
@@ -399,9 +405,9 @@ The table below was written by tools/datasheet.py from the figures that the CI r
    * - Column movement in the last 20 ns before each sampling edge
      - at most 0.4
      - 0.206
-     - 0.285
-     - 0.18
-     - 0.285
+     - 0.286
+     - 0.182
+     - 0.286
      - mV
      - extracted OTA core, other cells schematic
    * - Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V
@@ -428,6 +434,22 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - 1.351
      - V
      - schematic
+   * - Largest cascode-gate step from the end of the refresh to 15 ns after ota_rst opens (missed)
+     - at most 5
+     - 56.3
+     - 38.8
+     - 69.98
+     - 69.98
+     - mV
+     - extracted OTA core, other cells schematic
+   * - Time for every cascode gate to come within 1 mV of its refreshed level after amplify (missed)
+     - at most 124
+     - 210.9
+     - 208.9
+     - 283.7
+     - 283.7
+     - ns
+     - extracted OTA core, other cells schematic
 
 .. characteristics end
 
@@ -445,7 +467,7 @@ are from the noise bench at 85 C in the run named in section 5.
 
 .. noise start
 
-The table below was written by tools/datasheet.py from the command logs of the bench noise at 85 C (uV rms, referred to the column) in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c.
+The table below was written by tools/datasheet.py from the command logs of the bench noise at 85 C (uV rms, referred to the column) in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 8dafa07.
 
 .. list-table::
    :header-rows: 1
@@ -456,21 +478,21 @@ The table below was written by tools/datasheet.py from the command logs of the b
      - ss_cold
      - ff_hot
    * - kT/C of the two samples on CS
-     - 141.1
-     - 134.6
+     - 141.2
+     - 134.9
      - 148.7
    * - Pixel, column line and sink, two samples
-     - 114.3
-     - 104.6
-     - 125.3
+     - 114.4
+     - 104.7
+     - 125.5
    * - OTA, network switches and hold, reset and hold instants
-     - 222
-     - 174.5
-     - 227.2
+     - 227.1
+     - 179.2
+     - 234.6
    * - Total (row noise, at most 300)
-     - 286.8
-     - 243.9
-     - 299
+     - 290.9
+     - 247.5
+     - 304.8
 
 .. noise end
 
@@ -522,7 +544,7 @@ steps from 0 to 440 mV (row inl).
 
 .. model start
 
-The table below was written by tools/datasheet.py from the command logs of the bench model in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit b9fcb3c.
+The table below was written by tools/datasheet.py from the command logs of the bench model in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 8dafa07.
 
 .. list-table::
    :header-rows: 1
@@ -578,8 +600,8 @@ The table below was written by tools/datasheet.py from the command logs of the b
      - 1.987
    * - Model against transistor gain, % (row model_agreement, at most 0.3)
      - 0.06001
-     - 0.06252
-     - 0.06305
+     - 0.06182
+     - 0.06314
    * - INL of the model, % of full scale (row inl, at most 0.1)
      - 0.01774
      - 0.01973

@@ -7,7 +7,7 @@ Error budget of the channel
 
 The double-sampled gain must stay within 2% of 2.00 at every corner, with no
 trim. The split below leaves 0.3% of margin. The figure beside each line
-is from the CI run of commit b9fcb3c where a bench measures that part on
+is from the CI run of commit 8dafa07 where a bench measures that part on
 its own, at tt, ss_cold and ff_hot, with the drawn OTA core extracted
 unless the line says otherwise.
 
@@ -37,7 +37,8 @@ unless the line says otherwise.
      - Included in the channel read below
    * - Whole channel, slope of the dark and full-scale reads
      - 2% (row)
-     - 0.62% at tt, 0.62% at ss_cold, 0.84% at ff_hot (bench channel)
+     - 0.62% at tt, 0.62% at ss_cold, 0.83% at ff_hot (bench channel); with
+       the core rail at 1.08 V, 0.57% to 1.19% (bench gain, worst at ff_hot)
 
 2. Settling
 ===========
@@ -304,7 +305,7 @@ gives 44 uV at 2 fF of gate load on the photodiode.
 -----------
 
 The lines of the budget and the bench's figures at 85 C are given below,
-from the CI run of commit f2e31f6 (bench noise, extracted OTA core, the
+from the CI run of commit 8dafa07 (bench noise, extracted OTA core, the
 other cells as schematics). The weighted figures are the row's; the
 unweighted ones, in brackets, are the bench's integrals of each instant
 alone.
@@ -362,7 +363,7 @@ Power at nominal supplies and 27 C must stay below 250 uW.
 
    * - Consumer
      - Budget (uW)
-     - Figure, CI run of commit b9fcb3c
+     - Figure, CI run of commit 8dafa07
    * - OTA and its level shifters, core rail
      - 120
      - ota_core draws 111.6 uA at tt, 134 uW (bench startup), over its line; the total keeps its margin
