@@ -36,6 +36,8 @@ N 100 -280 220 -280 {lab=vss}
 N 100 25 220 25 {lab=vdd}
 N -100 45 -120 45 {lab=vss}
 N -100 270 -220 270 {lab=vdd}
+N -320 280 -220 280 {lab=vdd}
+N -220 280 -220 270 {lab=vdd}
 N 100 270 120 270 {lab=vss}
 N -100 -300 -320 -300 {lab=cm_sense}
 N 100 -300 320 -300 {lab=cm_input}
