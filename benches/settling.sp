@@ -1,4 +1,4 @@
-* settling: amplify phase held for 1 us, dark and full-scale steps
+* settling: amplify phase held for 1 us, dummy, dark and full-scale rows
 * ---------------------------------------------------------------------------
 * settling.sp  settling of the held output after the amplify edge
 * ---------------------------------------------------------------------------
@@ -23,18 +23,20 @@ vvcm      vcm_src    0        pwl(0 0 100n {vcm})
 rvcm      vcm_src    vcm      100
 
 * ---------------------------------------------------------------------------
-* Phases, two rows of 2 us with a 1 us amplify phase, from 3 us
+* Phases, three rows of 2 us with a 1 us amplify phase, from 3 us
 * ---------------------------------------------------------------------------
+* The first row is the dummy row that every read starts with; only the
+* second and third rows are weighed.
 xphases   ota_rst samp_sig_top samp_sig samp_rst_top samp_rst amp hold_track
 +         hold_rst vlogic 0 row_phases start=3u period=2u amp_cycles=50 hold_cycles=50
 
 * ---------------------------------------------------------------------------
-* Column: a dark row, then a row 400 mV below its reset level
+* Column: two dark rows, then a row 400 mV below its reset level
 * ---------------------------------------------------------------------------
 * The source resistor stands for the pixel follower's output resistance.
 .param col_reset={vddpix-1.3}
-vcol      col_src    0        pwl(0 {col_reset} 4.5u {col_reset} 4.52u {col_reset-0.4}
-+                             5.40u {col_reset-0.4} 5.42u {col_reset} 7.1u {col_reset})
+vcol      col_src    0        pwl(0 {col_reset} 6.5u {col_reset} 6.52u {col_reset-0.4}
++                             7.40u {col_reset-0.4} 7.42u {col_reset} 9.1u {col_reset})
 rcol      col_src    line_far 5k
 xline     line_far   col      0   column_line
 
@@ -43,7 +45,7 @@ xdut      col vcm hold_p hold_n ota_rst samp_sig_top samp_sig samp_rst_top
 xadc_p    hold_p     0        cparasitic c=20f
 xadc_n    hold_n     0        cparasitic c=20f
 
-.tran 0.2n 7.0u uic
+.tran 0.2n 9.0u uic
 
 .control
 save v(hold_p) v(hold_n) v(amp)

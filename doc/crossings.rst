@@ -211,8 +211,10 @@ does, and each is listed in ``signoff/pending`` with its reason.
   each device the stack needs more than the 0.35 V below the low output
   (and, at 1.08 V, the 0.33 V above the high output) that the range leaves.
 - Settling at ff, 85 C, 1.08 V. Row settling_low_supply runs the settling
-  bench at 1.08 V at every corner. The dark row reaches 0.5 mV of its final
-  value within 100 ns and then drifts onto it over about 400 ns, while the
-  PMOS cascode is in triode at the high output.
+  bench at 1.08 V at every corner. In the crossing run the dark row reached
+  0.5 mV of its final value within 100 ns and then drifted onto it over
+  about 400 ns. That row was the first after power-up, which the settling
+  bench now reads as a dummy row and does not weigh (Design failures met,
+  note 40), and the crossing has not been run again with it.
 - The level shifter's overshoot above 1.32 V at a 1.32 V core rail, which
   row shifter_thin_oxide already judges at both pixel rails.

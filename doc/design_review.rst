@@ -322,12 +322,13 @@ and the open beam and are not yet answered.
        section 5 is built; tests/test_noise.py and
        tests/test_noise_bench.py.
    * - T2
-     - At ff, 85 C and 1.08 V the PMOS stack leaves M7b in triode and
-       settling takes 335.7 ns, and the only lever tried costs noise.
+     - At ff, 85 C and 1.08 V the PMOS stack leaves M7b in triode, the OTA
+       gain falls to 50.9 dB, and the only lever tried costs noise.
      - high
      - Planned in section 5 and reviewed there; not yet built.
-     - Rows settling_low_supply and noise, listed in signoff/pending; row
-       gain_error_low_supply (gain bench at vdd 1.08 V, every corner).
+     - Rows ota_gain_supply, ota_saturation_supply and noise, listed in
+       signoff/pending; rows settling_low_supply and gain_error_low_supply
+       (settling and gain benches at vdd 1.08 V, every corner).
    * - T3
      - From the switch sizes alone, the refresh switches M10 to M13 would
        put about 13 mV on g7 when ota_rst opens, and the g6 island would
@@ -358,6 +359,13 @@ and the open beam and are not yet answered.
      - Rows ota_gain, ota_saturation and their supply rows, equations_gain,
        equations_ugf and the cm_phase_margin rows on the extracted core;
        row gain_error_low_supply; tests/test_replicas.py.
+   * - T8
+     - The settling bench weighed its power-up row, whose hold starts
+       discharged, so settling_low_supply read 335.7 ns.
+     - medium
+     - A dummy row first. Full scale then settles in 195.4 ns at ff_hot,
+       1.08 V.
+     - Rows settling and settling_low_supply.
 
 5. Plan for the OTA's current and the capacitor scale
 =====================================================

@@ -367,7 +367,7 @@ cascode less: the noise at ff_hot rose from 299.0 to 307.2 uV, with M7a and
 M7b at 74 uV each, and the noise row is the specification's. The divider
 is a ratio of vdd - vcm, so it cannot give M7 more room at 1.08 V without
 taking it from M8 at 1.32 V. The drawn core keeps the 16.8 um divider, and
-the row settling_low_supply stays listed with these figures.
+the row settling_low_supply was listed with these figures until note 40.
 
 34. Model bench reset with every switch closed
 ==============================================
@@ -525,3 +525,19 @@ deck now puts a 1e12 Ohm shunt on every node, which moves a 1 pF hold by
 less than 1e-7 of its level over the 60 ns that it reads. Run outside CI
 with signoff sim, the bench then took about 6 minutes a corner and gave
 model_agreement 0.062 % at ss_cold and 0.063 % at ff_hot.
+
+40. Settling at 1.08 V taken on the power-up row
+================================================
+
+The row settling_low_supply was listed at 335.7 ns at ff_hot with a 1.08 V
+core rail, and notes 31 and 33 looked for the cause in the reset-load
+plates and the PMOS cascode. The figure came from the first amplify phase
+of the settling bench, which was the first row after power-up. Its hold
+capacitors start discharged, and section 9 of the datasheet makes that row
+a dummy. A steady read at that corner settles within 200 ns. The bench now
+reads a dummy row before its dark and full-scale rows and weighs only
+those two. Run with ``signoff sim settling --corner ff_hot --at vdd=1.08``
+on the extracted core, the dark row settles in 191.3 ns and the
+full-scale row in 195.4 ns, so the row is met with under 3% in hand. The
+crossing runs (Crossings of the ranges, section 3) were taken with the old
+bench and have not been repeated.

@@ -10,7 +10,9 @@ import numpy as np
 
 from readout import measure, runlog
 
-ROWS = ("dark", "full")
+# Rows in time order, of which the dummy row is not weighed
+ROWS = ("dummy", "dark", "full")
+WEIGHED = ("dark", "full")
 
 
 def rising_edges(time, logic, threshold):
@@ -24,13 +26,15 @@ def falling_edges(time, logic, threshold):
 
 
 def settle_times(time, held, amp):
-    """Settling of each row, from the amp edge to the end of its phase."""
+    """Settling of each weighed row, from the amp edge to the end of its phase."""
     threshold = (amp.max() + amp.min()) / 2
     starts, ends = rising_edges(time, amp, threshold), falling_edges(time, amp, threshold)
     if len(starts) != len(ROWS) or len(ends) != len(ROWS):
         raise ValueError(f"expected {len(ROWS)} amplify phases, found {len(starts)} rising and {len(ends)} falling edges")
     times = {}
     for name, start, end in zip(ROWS, starts, ends):
+        if name not in WEIGHED:
+            continue
         first = max(int(np.searchsorted(time, start)) - 1, 0)
         last = int(np.searchsorted(time, end))
         times[name] = measure.settling_time(time[first:last], held[first:last], start)

@@ -6,16 +6,16 @@ import math
 import numpy as np
 import pytest
 
-from readout import settling_post
+from readout import measure, settling_post
 
 STEP = 0.25e-9
-END = 4.0e-6
+END = 6.0e-6
 LOGIC = 1.2
 RAMP = 1e-9
 HOLD_JUMP = 0.05
 
-# Amplify phases of 1 us, edges at the middle of each ramp
-PHASES = ((0.1e-6, 1.1e-6), (2.1e-6, 3.1e-6))
+# Amplify phases of 1 us (dummy, dark, full), edges at the middle of each ramp
+PHASES = ((0.1e-6, 1.1e-6), (2.1e-6, 3.1e-6), (4.1e-6, 5.1e-6))
 
 
 def amp_logic(time, phases=PHASES):
@@ -40,9 +40,15 @@ def held_output(time, targets, taus, phases=PHASES, before=0.0):
     return held
 
 
+# The dummy row starts from a discharged hold and settles far too slowly
+DUMMY_TARGET = -0.4
+DUMMY_TAU = 400e-9
+
+
 def record(targets=(-0.4, 0.4), taus=(20e-9, 35e-9)):
     time = np.arange(0, END + STEP / 2, STEP)
-    return time, held_output(time, targets, taus), amp_logic(time)
+    held = held_output(time, (DUMMY_TARGET,) + tuple(targets), (DUMMY_TAU,) + tuple(taus))
+    return time, held, amp_logic(time)
 
 
 def write_settle(folder, time, held, amp):
@@ -67,6 +73,15 @@ def test_settle_times_first_order(targets, taus):
     assert times["full"] == pytest.approx(taus[1] * math.log(1000), rel=2e-3)
 
 
+def test_settle_times_skip_dummy_row():
+    # The dummy row alone fails the record check
+    time, held, amp = record()
+    dummy = (time >= PHASES[0][0]) & (time < PHASES[0][1])
+    with pytest.raises(ValueError):
+        measure.settling_time(time[dummy], held[dummy], PHASES[0][0])
+    assert set(settling_post.settle_times(time, held, amp)) == {"dark", "full"}
+
+
 def test_settle_times_small_step():
     # Band scales with the step
     times = settling_post.settle_times(*record(targets=(0.001, 0.4)))
@@ -80,8 +95,9 @@ def test_settle_times_rejects_slow_row():
 
 
 @pytest.mark.parametrize("phases", [
-    PHASES[:1],
-    PHASES + ((3.5e-6, 3.9e-6),),
+    PHASES[:2],
+    PHASES[1:],
+    PHASES + ((5.5e-6, 5.9e-6),),
     (),
 ])
 def test_settle_times_rejects_phase_count(phases):

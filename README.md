@@ -164,7 +164,9 @@ The benches that run the channel start from a power-up with the rails
 ramped in 100 ns. The whole-channel bench reads a dummy row at 5 us and its
 three measured rows from 6 us, because the column sink's filtered mirror is
 within 3% of its current only after about 6 us at ss_cold, and the first
-row after power-up starts from discharged sampling plates. The sequencer
+row after power-up starts from discharged sampling plates. The settling
+bench likewise reads a dummy row at 3 us and weighs the dark and
+full-scale rows after it. The sequencer
 runs in ngspice through d_cosim on Icarus, and every phase reaches the
 analog cells through kit standard cells and the channel's own level
 shifters.
