@@ -53,7 +53,7 @@ xrcol     col_src    col      0   rppd w=2u l=46u m=1 b=0
 xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 +         samp_rst_top samp_rst amp vdd vddpix 0                 cr_network
 xcore     inp inn outp outn vcm ota_rst vdd 0 cm_sense cm_input  ota_core
-xhold     outp outn hold_p hold_n hold_track hold_rst vdd vddpix 0
+xhold     outp outn hold_p hold_n hold_track hold_rst ota_rst vcm vdd vddpix 0
 +                                                              sample_hold
 xwire_inp   inp   0  cparasitic  c=2f
 xwire_inn   inn   0  cparasitic  c=2f

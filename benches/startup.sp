@@ -2,8 +2,9 @@
 * ---------------------------------------------------------------------------
 * startup.sp  rail ramp from zero with the OTA held in reset
 * ---------------------------------------------------------------------------
-* Both rails and vcm rise together from 0 in 10 us, ota_rst follows the core
-* rail and every other phase stays low. The core has a supply of its own so
+* Both rails and vcm rise together from 0 in 10 us, ota_rst and hold_rst
+* follow the core rail as the sequencer's reset holds them, and every other
+* phase stays low. The core has a supply of its own so
 * that its current can be read, across its 1 Ohm, at the end of the run.
 
 * ---------------------------------------------------------------------------
@@ -25,7 +26,7 @@ rsamp_rst_top 0        samp_rst_top 1k
 rsamp_rst     0        samp_rst     1k
 ramp          0        amp          1k
 rhold_track   0        hold_track   1k
-rhold_rst     0        hold_rst     1k
+rhold_rst     vdd_src  hold_rst     1k
 
 * Column at the common-mode level through the line's resistance
 xrcol     vcm_src    col      0   rppd w=2u l=46u m=1 b=0
@@ -36,7 +37,7 @@ xrcol     vcm_src    col      0   rppd w=2u l=46u m=1 b=0
 xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 +         samp_rst_top samp_rst amp vdd vddpix 0                 cr_network
 xcore     inp inn outp outn vcm ota_rst vdd_core 0 cm cm         ota_core
-xhold     outp outn hold_p hold_n hold_track hold_rst vdd vddpix 0
+xhold     outp outn hold_p hold_n hold_track hold_rst ota_rst vcm vdd vddpix 0
 +                                                              sample_hold
 xwire_inp   inp    0  cparasitic  c=2f
 xwire_inn   inn    0  cparasitic  c=2f

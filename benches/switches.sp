@@ -33,7 +33,7 @@ rtrk   phase   hold_track   500
 rhclr  phase   hold_rst     500
 
 xcr col vcm inp inn outp outn ota_rst samp_sig_top samp_sig samp_rst_top samp_rst amp vdd vddpix 0 cr_network
-xsh outp outn hold_p hold_n hold_track hold_rst vdd vddpix 0 sample_hold
+xsh outp outn hold_p hold_n hold_track hold_rst ota_rst vcm vdd vddpix 0 sample_hold
 
 .control
 let ron_max_kohm = 0
@@ -49,6 +49,7 @@ save @n.xcr.xm15.nsg13_hv_nmos[gds] @n.xcr.xm16.nsg13_hv_pmos[gds] @n.xcr.xm17.n
 save @n.xcr.xm19.nsg13_hv_nmos[gds] @n.xcr.xm20.nsg13_hv_pmos[gds] @n.xcr.xm21.nsg13_hv_nmos[gds] @n.xcr.xm22.nsg13_hv_pmos[gds]
 save @n.xcr.xm24.nsg13_hv_nmos[gds] @n.xcr.xm25.nsg13_hv_pmos[gds] @n.xsh.xm1.nsg13_hv_nmos[gds] @n.xsh.xm2.nsg13_hv_pmos[gds]
 save @n.xsh.xm3.nsg13_hv_nmos[gds] @n.xsh.xm4.nsg13_hv_pmos[gds] @n.xsh.xm5.nsg13_hv_nmos[gds] @n.xsh.xm6.nsg13_hv_pmos[gds]
+save @n.xsh.xm7.nsg13_hv_nmos[gds] @n.xsh.xm8.nsg13_hv_pmos[gds] @n.xsh.xm9.nsg13_hv_nmos[gds] @n.xsh.xm10.nsg13_hv_pmos[gds]
 
 * Three sweeps: near vcm with amp high, column side, near vcm with amp low
 let run = 0
@@ -56,9 +57,9 @@ repeat 3
   if const.run = 0
     dc vlevel 0.3 0.8 0.01
     * NMOS and PMOS of each gate in turn, with the capacitor it switches and its phase
-    set gates = ( xcr.xm9 xcr.xm10 xcr.xm11 xcr.xm12 xcr.xm13 xcr.xm14 xcr.xm15 xcr.xm16 xcr.xm17 xcr.xm18 xcr.xm19 xcr.xm20 xcr.xm24 xcr.xm25 xsh.xm1 xsh.xm2 xsh.xm3 xsh.xm4 xsh.xm5 xsh.xm6 )
-    compose caps   values 0.5p 0.5p 0.5p 0.5p 0.25p 0.25p 90f  1p   1p   0.5p
-    compose phases values 320n 220n 220n 220n 120n  120n  220n 200n 200n 20n
+    set gates = ( xcr.xm9 xcr.xm10 xcr.xm11 xcr.xm12 xcr.xm13 xcr.xm14 xcr.xm15 xcr.xm16 xcr.xm17 xcr.xm18 xcr.xm19 xcr.xm20 xcr.xm24 xcr.xm25 xsh.xm1 xsh.xm2 xsh.xm3 xsh.xm4 xsh.xm5 xsh.xm6 xsh.xm7 xsh.xm8 xsh.xm9 xsh.xm10 )
+    compose caps   values 0.5p 0.5p 0.5p 0.5p 0.25p 0.25p 90f  1p   1p   0.5p 1p  1p
+    compose phases values 320n 220n 220n 220n 120n  120n  220n 200n 200n 20n  20n 20n
   end
   if const.run = 1
     alter vlevel dc = 0.55

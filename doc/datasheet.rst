@@ -10,11 +10,12 @@ IHP SG13G2 and delivers a differential voltage at a gain of 2.00 for the
 column ADC that follows. The selected pixel's signal level is sampled on
 CS+, the pixel is reset through its sg13_hv PMOS, and its reset level is
 sampled on CS-. During the amplify phase the two column-side plates are
-joined, so the difference of the samples moves onto the feedback
-capacitors of a fully differential OTA at a gain of CS/CF = 2. A pair of
-COS capacitors shifts the output range, so a dark read lands near -0.4 V
-and a full-scale read near +0.4 V differential. The sample-and-hold tracks
-the OTA during the amplify phase and holds the result on 1 pF per side.
+joined, so the difference of the samples moves onto the feedback capacitors
+of a fully differential OTA at a gain of CS/CF = 2. A pair of COS
+capacitors shifts the output range, so a dark read lands near -0.4 V and a
+full-scale read near +0.4 V differential. The sample-and-hold tracks the
+OTA during the amplify phase and holds the result on 1 pF per side, and
+ties both held nodes to vcm while the channel idles.
 
 The OTA is an inverter-based folded cascode on sg13_lv whose cascode gates
 are driven in feedforward from the opposite half's folding nodes (the
@@ -76,7 +77,8 @@ Phases are core-rail logic levels, active high.
      - CS to the OTA, crowbar, COS switched
    * - hold_track, hold_rst
      - logic in
-     - Hold tracks the OTA; hold capacitors shorted differentially
+     - Hold tracks the OTA. Hold capacitors shorted, and both tied to vcm
+       while ota_rst is high as well
    * - vdd
      - supply
      - Core rail, 1.08 to 1.32 V
@@ -136,14 +138,18 @@ designed out. The channel's own drivers add no higher stress.
 4. Row timing
 =============
 
-A row lasts 50 cycles of the 50 MHz clock. The sequencer counts cycles
-from the row_start pulse (cycle 0) and asserts each phase during the cycles
-below. Without a row_start it waits in an idle state with only ota_rst high.
-A row_start restarts the count at any cycle: a sample in progress is then
-dropped, both of its switches opening on the same edge, and taken again in
-the new row. Every phase is a flop on the clock, and no two phases that
-short a node to two levels are high in the same cycle; the sequencer's
-self-checking bench checks both, with the real-number model on its phases.
+A row lasts 50 cycles of the 50 MHz clock. The sequencer counts cycles from
+the row_start pulse (cycle 0) and asserts each phase during the cycles
+below. Without a row_start it waits in an idle state with ota_rst high. The
+count runs on in idle to cycle 31 and parks there with hold_rst high as
+well, so the last row is held as long as any other, and sample_hold then
+ties both held nodes to vcm for as long as the idle lasts. Reset enters the
+parked state. A row_start restarts the count at any cycle: a sample in
+progress is then dropped, both of its switches opening on the same edge,
+and taken again in the new row. Every phase is a flop on the clock, and no
+two phases that short a node to two levels are high in the same cycle; the
+sequencer's self-checking bench checks both, with the real-number model on
+its phases.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +180,8 @@ self-checking bench checks both, with the real-number model on its phases.
      - 31
      - Row select moves on
    * - hold_rst
-     - 31
-     - Hold capacitors shorted
+     - 31, and parked idle
+     - Hold capacitors shorted, and with ota_rst (parked idle) tied to vcm
    * - amp
      - 32 to 42
      - Amplify
@@ -643,11 +649,11 @@ by the ratio of the drawn core's area to the same sum for the core (0.73).
    * - cr_network with its six level shifters
      - 1200
      - Estimate
-   * - sample_hold with its two level shifters
-     - 1100
+   * - sample_hold with its three level shifters
+     - 1200
      - Estimate
    * - Channel
-     - 24300
+     - 24400
      - About 610 um of the 40 um strip
 
 The drawn core is shown below (``make layout-image``), with its long axis

@@ -111,8 +111,9 @@ Rows named in the last column are rows of ``signoff/channel.toml``.
      - A free-running count after reset reaches pix_rst before the first
        row_start and erases the first row.
      - high
-     - The sequencer waits in an idle state with only ota_rst high, entered
-       at reset and after cycle 49, and left only on row_start.
+     - The sequencer waits in an idle state with ota_rst high, entered at
+       reset and after cycle 49, and left only on row_start. From the
+       idle's cycle 31 on, hold_rst is high too.
      - Sequencer testbench (no pix_rst or row_next without row_start).
 
 2. Findings on the first channel on transistors
@@ -366,6 +367,13 @@ and the open beam and are not yet answered.
      - A dummy row first. Full scale then settles in 195.4 ns at ff_hot,
        1.08 V.
      - Rows settling and settling_low_supply.
+   * - T9
+     - Floating held nodes drifted up in idle, and the first rows after it
+       read up to 400 mV off.
+     - high
+     - Idle parks at cycle 31 with hold_rst high. Parked, sample_hold ties
+       both held nodes to vcm.
+     - Rows read_after_idle and idle_lift.
 
 5. Plan for the OTA's current and the capacitor scale
 =====================================================

@@ -541,3 +541,45 @@ on the extracted core, the dark row settles in 191.3 ns and the
 full-scale row in 195.4 ns, so the row is met with under 3% in hand. The
 crossing runs (Crossings of the ranges, section 3) were taken with the old
 bench and have not been repeated.
+
+41. Held nodes adrift after an idle
+===================================
+
+In idle the sequencer held only ota_rst high, so both held nodes floated
+for as long as the idle lasted, and the differential clear of cycle 31 set
+no common mode. The n-wells of the sg13_hv PMOS switches M2, M4 and M6 sit
+on vddpix and leak into the held nodes. An operating point of sample_hold
+alone, its inputs and held nodes at 0.55 V and both phases low, gave
+4.97 pA into each held node at ff_hot, 0.47 pA at tt and 85 C and
+0.033 pA at tt and 27 C. On 1 pF that lifts the common mode by 0.25 V in
+about 50 ms at ff_hot and in about 8 s at tt and 27 C (computed from the
+leakage, not run as a transient). When hold_track closed in the next row,
+that charge reached the OTA outputs as a common-mode step, the floating
+cascode gates followed the folding nodes, and the row read far off. No
+bench had left the sequencer idle for long or started a row with the held
+nodes off vcm.
+
+The bench idle reads a dummy row, idles for 2 us, lifts both held nodes
+to 1.2 V through two kit switches in the first 22 cycles of the idle, and
+then reads a dark and a full-scale row, with the sequencer in d_cosim.
+On the old design (``signoff sim`` of that bench, extracted core) the two
+rows read 50.7% (tt), 50.4% (ss_cold) and 50.8% (ff_hot) of the 0.8 V
+span off, against 2%.
+
+A first plan tied each held node to vcm in the clear cycle of every row.
+Its review found that the clear would close on the edge at which ota_rst
+opens, so a held node at 1.2 V would pull vcm up by about 140 mV while the
+summing nodes still settle, an estimated 4 to 4.6% of the span at each
+corner. It also found that a lift inside the resumed row tests no idle,
+and that the testbench's parked vector was one bit too wide. The design
+now parks instead: in idle the sequencer's count runs on to cycle 31 and
+stops there with hold_rst high, as it does from reset, and sample_hold
+ties each held node to vcm through a transmission gate (M7 to M10) only
+while ota_rst and hold_rst are both high, which no row does. The clear of
+cycle 31 stays differential, so vcm carries no charge during a row. The
+last row before an idle stays held for 39 cycles, as any row does. With the
+change the bench reads 1.11% (tt), 0.94% (ss_cold) and 1.38% (ff_hot),
+and the held common mode is back at 0.536 to 0.542 V by cycle 30 of the
+first row after the idle. With the park gates each held node takes 7.5 pA
+of well leakage at ff_hot, which moves a held level by about 6 uV over the
+780 ns that a row holds it.

@@ -335,6 +335,7 @@ module channel_model #(
         return hold_q0 + hold_q1 * (level - vcm) + hold_q2 * (level - vcm) ** 2;
     endfunction
 
+    // Clear, both held nodes to vcm
     always @(posedge hold_rst)
         held = 0.0;
 

@@ -19,7 +19,8 @@ module sequencer (
     output logic hold_track
 );
 
-    localparam logic [5:0] LAST_CYCLE = 6'd49;
+    localparam logic [5:0] LAST_CYCLE  = 6'd49;
+    localparam logic [5:0] CLEAR_CYCLE = 6'd31;
 
     logic       running, running_next;
     logic [5:0] cycle, cycle_next;
@@ -31,21 +32,26 @@ module sequencer (
     endfunction
 
     // Row counter
-    // The counter stops in idle after the last cycle and only a row_start
-    // starts it again, so no phase is ever asserted without a row. The logic
-    // is written without if statements so that an unknown state stays
-    // unknown in simulation and the reset test can see it.
+    // In idle the counter runs on to the clear cycle and parks there with
+    // hold_rst high, so the last row is held as long as any other and the
+    // held nodes then stay at vcm through an idle of any length. No phase
+    // but ota_rst and hold_rst is asserted without a row. The logic is
+    // written without if statements so that an unknown state stays unknown
+    // in simulation and the reset test can see it.
     assign running_next = row_start || (running && cycle != LAST_CYCLE);
-    assign cycle_next   = (row_start || !running_next) ? 6'd0 : cycle + 6'd1;
+    assign cycle_next   = (row_start || (running && !running_next)) ? 6'd0
+                        : (!running && cycle == CLEAR_CYCLE)        ? CLEAR_CYCLE
+                        : cycle + 6'd1;
 
     // Registered phases
     // Each phase is decoded from the next state, so every output is a flop
-    // and changes only on the clock edge. Releasing rst_n asynchronously is
-    // safe while row_start is low, because idle is its own next state.
+    // and changes only on the clock edge. Reset parks the counter, and
+    // releasing rst_n asynchronously is safe while row_start is low,
+    // because the parked idle is its own next state.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running      <= 1'b0;
-            cycle        <= 6'd0;
+            cycle        <= CLEAR_CYCLE;
             ota_rst      <= 1'b1;
             samp_sig_top <= 1'b0;
             samp_sig     <= 1'b0;
@@ -53,7 +59,7 @@ module sequencer (
             samp_rst_top <= 1'b0;
             samp_rst     <= 1'b0;
             row_next     <= 1'b0;
-            hold_rst     <= 1'b0;
+            hold_rst     <= 1'b1;
             amp          <= 1'b0;
             hold_track   <= 1'b0;
         end else begin
@@ -67,7 +73,7 @@ module sequencer (
             samp_rst_top <= running_next && in_range(cycle_next, 6'd15, 6'd29);
             samp_rst     <= running_next && in_range(cycle_next, 6'd15, 6'd30);
             row_next     <= running_next && cycle_next == 6'd31;
-            hold_rst     <= running_next && cycle_next == 6'd31;
+            hold_rst     <= cycle_next == CLEAR_CYCLE;
             amp          <= running_next && in_range(cycle_next, 6'd32, 6'd42);
             hold_track   <= running_next && in_range(cycle_next, 6'd32, 6'd41);
         end

@@ -19,8 +19,8 @@ xnetwork  col vcm inp inn outp outn ota_rst samp_sig_top samp_sig
 xamp      inp inn outp outn vcm ota_rst vdd vss cm cm          ota_core
 
 * Sample and hold
-xhold     outp outn hold_p hold_n hold_track hold_rst vdd vddpix vss
-+                                                              sample_hold
+xhold     outp outn hold_p hold_n hold_track hold_rst ota_rst vcm vdd vddpix
++         vss                                                  sample_hold
 
 * Wire-load estimates between the blocks, the kit's ideal cparasitic
 xwire_inp   inp   vss  cparasitic  c=2f

@@ -11,7 +11,8 @@ module sequencer_tb;
 
     localparam real PERIOD     = 20.0;
     localparam int  ROW_CYCLES = 50;
-    localparam int  IDLE       = -1;
+    localparam int  CLEAR      = 31;      // hold_rst, in a row and parked in idle
+    localparam int  PARKED     = -1;
     localparam int  PHASES     = 10;
     localparam int  MIN_CHECKS = 1000;
 
@@ -93,8 +94,12 @@ module sequencer_tb;
         return position >= first && position <= last;
     endfunction
 
+    // In idle only ota_rst is high until the position at which a next row
+    // would clear the hold; from there on, and after reset, hold_rst too.
     function automatic logic [PHASES-1:0] expected(int position);
-        if (position == IDLE)
+        if (position == PARKED || position >= ROW_CYCLES + CLEAR)
+            return {1'b1, {(PHASES - 4){1'b0}}, 1'b1, 2'b00};
+        if (position >= ROW_CYCLES)
             return {1'b1, {(PHASES - 1){1'b0}}};
         return {high_in(position, 0, 30) || high_in(position, 44, 49),
                 high_in(position, 1, 12),
@@ -102,18 +107,16 @@ module sequencer_tb;
                 high_in(position, 15, 16),
                 high_in(position, 15, 29),
                 high_in(position, 15, 30),
-                position == 31,
-                position == 31,
+                position == CLEAR,
+                position == CLEAR,
                 high_in(position, 32, 42),
                 high_in(position, 32, 41)};
     endfunction
 
     function automatic int position_now();
-        int position;
         if (!rst_n || !row_seen)
-            return IDLE;
-        position = edge_count - start_edge;
-        return position < ROW_CYCLES ? position : IDLE;
+            return PARKED;
+        return edge_count - start_edge;
     endfunction
 
     always @(posedge clk) begin

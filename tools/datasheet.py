@@ -53,6 +53,7 @@ ROWS = [
     "function",
     "gain_error",
     "gain_error_low_supply",
+    "read_after_idle",
     "settling",
     "settling_low_supply",
     "phase_margin_temps",

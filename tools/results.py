@@ -26,6 +26,7 @@ SOURCES = {
     "channel":   EXTRACTED,
     "settling":  EXTRACTED,
     "gain":      EXTRACTED,
+    "idle":      EXTRACTED,
     "loop":      EXTRACTED,
     "startup":   EXTRACTED,
     "noise":     EXTRACTED,
