@@ -218,7 +218,7 @@ referred to the column by the transistor gain at the same corner.
 
 .. characteristics start
 
-The table below was written by tools/datasheet.py from the figures that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 8dafa07 left in build/signoff/channel/spec/values.csv. Each corner's column is the worst over the temperatures and rails that the row runs at that corner. A row marked missed is listed in signoff/pending.
+The table below was written by tools/datasheet.py from the figures that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 7b72d70 left in build/signoff/channel/spec/values.csv. Each corner's column is the worst over the temperatures and rails that the row runs at that corner. A row marked missed is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -234,58 +234,66 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - Simulated on
    * - Whole channel reads three rows
      - at most 2
-     - 1.111
-     - 0.9379
-     - 1.383
-     - 1.383
+     - 1.112
+     - 0.9374
+     - 1.379
+     - 1.379
      - %
      - extracted OTA core, other cells schematic
    * - Double-sampled gain error, 400 mV column step
      - at most 2
-     - 0.6192
-     - 0.6179
-     - 0.8324
-     - 0.8324
+     - 0.6208
+     - 0.6076
+     - 0.8353
+     - 0.8353
      - %
      - extracted OTA core, other cells schematic
    * - Double-sampled gain error, 400 mV column step, core rail at 1.08 V
      - at most 2
-     - 0.7385
-     - 0.5661
-     - 1.189
-     - 1.189
+     - 0.7381
+     - 0.5987
+     - 1.175
+     - 1.175
+     - %
+     - extracted OTA core, other cells schematic
+   * - First two rows after an idle that lifted the held nodes to 1.2 V, read error over the 0.8 V span
+     - at most 2
+     - 1.11
+     - 0.9395
+     - 1.383
+     - 1.383
      - %
      - extracted OTA core, other cells schematic
    * - Settling to 0.1 % of the final output after the amplify edge
      - at most 200
-     - 150.9
-     - 137.1
-     - 166.2
-     - 166.2
+     - 152.6
+     - 138.3
+     - 166.3
+     - 166.3
      - ns
      - extracted OTA core, other cells schematic
-   * - Settling to 0.1 % after the amplify edge with the core rail at 1.08 V (missed)
+   * - Settling to 0.1 % after the amplify edge with the core rail at 1.08 V
      - at most 200
-     - 167.8
-     - 137.1
-     - 335.7
-     - 335.7
+     - 170.2
+     - 138.3
+     - 195.4
+     - 195.4
      - ns
      - extracted OTA core, other cells schematic
    * - Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C
      - at least 60
-     - 95.5
+     - 95.51
      - 97.45
-     - 93.89
-     - 93.89
+     - 93.9
+     - 93.9
      - deg
      - extracted OTA core, other cells schematic
    * - Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C
      - at least 8.5
-     - 12.99
-     - 10.54
-     - 15.68
-     - 10.54
+     - 12.98
+     - 10.53
+     - 15.66
+     - 10.53
      - MHz
      - extracted OTA core, other cells schematic
    * - Differential loop phase margin in the reset configuration, -40 and 85 C
@@ -298,10 +306,10 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - extracted OTA core, other cells schematic
    * - Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C
      - at least 45
-     - 52.59
-     - 59.79
-     - 48.79
-     - 48.79
+     - 52.62
+     - 59.83
+     - 48.82
+     - 48.82
      - deg
      - extracted OTA core, other cells schematic
    * - Common-mode loop phase margin in the reset configuration, -40 and 85 C
@@ -330,34 +338,34 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - extracted OTA core, other cells schematic
    * - Power from both rails
      - at most 250
-     - 183.2
+     - 183.3
      - 
      - 
-     - 183.2
+     - 183.3
      - uW
      - extracted OTA core, other cells schematic
    * - Model gain against transistor gain
      - at most 0.3
-     - 0.06001
-     - 0.06182
-     - 0.06314
-     - 0.06314
+     - 0.0611
+     - 0.07669
+     - 0.05742
+     - 0.07669
      - %
      - model against a transistor read, extracted OTA core
    * - INL over full swing, share of full scale
      - at most 0.1
-     - 0.01774
-     - 0.01973
-     - 0.05729
-     - 0.05729
+     - 0.01797
+     - 0.02289
+     - 0.05914
+     - 0.05914
      - %
      - model, parameters from the extracted OTA core
    * - Column-to-column gain mismatch, sigma over mean
      - at most 0.002
-     - 0.0006373
+     - 0.0006434
      - 
      - 
-     - 0.0006373
+     - 0.0006434
      - ratio
      - extracted OTA core, other cells schematic
    * - OTA differential DC gain, outputs at vcm plus and minus 0.2 V (missed)
@@ -410,18 +418,18 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - schematic
    * - Column movement in the last 20 ns before each sampling edge
      - at most 0.4
-     - 0.206
+     - 0.207
      - 0.286
-     - 0.182
+     - 0.181
      - 0.286
      - mV
      - extracted OTA core, other cells schematic
    * - Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V
      - at most 1
-     - 0.2318
-     - 0.2117
-     - 0.2398
-     - 0.2398
+     - 0.4637
+     - 0.4234
+     - 0.4796
+     - 0.4796
      - 
      - schematic
    * - Level shifter delay, pixel rail at both ends of its range
@@ -442,18 +450,18 @@ The table below was written by tools/datasheet.py from the figures that the CI r
      - schematic
    * - Largest cascode-gate step from the end of the refresh to 15 ns after ota_rst opens (missed)
      - at most 5
-     - 56.3
-     - 38.8
-     - 69.98
-     - 69.98
+     - 56.52
+     - 38.99
+     - 70.05
+     - 70.05
      - mV
      - extracted OTA core, other cells schematic
    * - Time for every cascode gate to come within 1 mV of its refreshed level after amplify (missed)
      - at most 124
-     - 210.9
-     - 208.9
-     - 283.7
-     - 283.7
+     - 209.5
+     - 208.4
+     - 282
+     - 282
      - ns
      - extracted OTA core, other cells schematic
 
@@ -473,7 +481,7 @@ are from the noise bench at 85 C in the run named in section 5.
 
 .. noise start
 
-The table below was written by tools/datasheet.py from the command logs of the bench noise at 85 C (uV rms, referred to the column) in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 8dafa07.
+The table below was written by tools/datasheet.py from the command logs of the bench noise at 85 C (uV rms, referred to the column) in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 7b72d70.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +494,7 @@ The table below was written by tools/datasheet.py from the command logs of the b
    * - kT/C of the two samples on CS
      - 141.2
      - 134.9
-     - 148.7
+     - 148.8
    * - Pixel, column line and sink, two samples
      - 114.4
      - 104.7
@@ -550,7 +558,7 @@ steps from 0 to 440 mV (row inl).
 
 .. model start
 
-The table below was written by tools/datasheet.py from the command logs of the bench model in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 8dafa07.
+The table below was written by tools/datasheet.py from the command logs of the bench model in the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 7b72d70.
 
 .. list-table::
    :header-rows: 1
@@ -583,15 +591,15 @@ The table below was written by tools/datasheet.py from the command logs of the b
    * - OTA gain at about +25 mV differential output
      - 1049
      - 1110
-     - 846.9
+     - 846.3
    * - Loop crossover, MHz
-     - 15.52
-     - 16.39
-     - 15.69
+     - 15.51
+     - 16.37
+     - 15.67
    * - Loop phase margin, deg
-     - 96.21
+     - 96.22
      - 97.45
-     - 95.47
+     - 95.48
    * - Slew rate, V/us
      - 88.41
      - 76.48
@@ -603,15 +611,15 @@ The table below was written by tools/datasheet.py from the command logs of the b
    * - Gain, model
      - 1.99
      - 1.99
-     - 1.987
+     - 1.986
    * - Model against transistor gain, % (row model_agreement, at most 0.3)
-     - 0.06001
-     - 0.06182
-     - 0.06314
+     - 0.0611
+     - 0.07669
+     - 0.05742
    * - INL of the model, % of full scale (row inl, at most 0.1)
-     - 0.01774
-     - 0.01973
-     - 0.05729
+     - 0.01797
+     - 0.02289
+     - 0.05914
 
 .. model end
 
@@ -683,7 +691,7 @@ gain there falls to 50.9 dB (rows ota_gain_supply and
 ota_saturation_supply, missed). The full-scale read still settles in
 195.4 ns at that corner, within the 200 ns limit but with under 3% in
 hand (row settling_low_supply, met), and the double-sampled gain error at
-1.08 V is 1.189% at ff_hot (row gain_error_low_supply, met).
+1.08 V is 1.175% at ff_hot (row gain_error_low_supply, met).
 
 The first row after power-up is a dummy row: the sampling plates start
 discharged and the column sink's filtered mirror reaches 3% of its current

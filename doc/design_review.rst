@@ -338,8 +338,8 @@ and the open beam and are not yet answered.
        measured.
      - medium
      - None yet; the refresh switches are unchanged. On the extracted core
-       the gates fall 38.8 to 70.0 mV with the folding nodes when ota_rst
-       opens, and take 191.6 to 283.7 ns to come within 1 mV after
+       the gates fall 39.0 to 70.0 mV with the folding nodes when ota_rst
+       opens, and take 190.1 to 282.0 ns to come within 1 mV after
        amplify (Design failures met, note 37).
      - Bench refresh; rows refresh_injection and refresh_time at every
        corner, refresh_injection_low_supply and refresh_time_low_supply

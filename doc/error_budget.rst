@@ -70,7 +70,7 @@ a crossover of at least 8.5 MHz at ss_cold.
      - Worst R_on C at 0.24 of a tenth of its phase (bench switches)
    * - Whole, settling bench
      - 200 ns (row)
-     - 150.9 ns at tt, 137.1 ns at ss_cold, 166.2 ns at ff_hot (bench settling); 335.7 ns at ff_hot with a 1.08 V core rail, listed as settling_low_supply
+     - 152.6 ns at tt, 138.3 ns at ss_cold, 166.3 ns at ff_hot, and 195.4 ns at ff_hot with a 1.08 V core rail (bench settling, the rows after its dummy row, CI run of commit 7b72d70)
 
 3. Noise
 ========

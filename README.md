@@ -47,57 +47,59 @@ signed off on its own in `signoff/ota_core.toml` (DRC, LVS, its gain and the
 project's own LU.b and wide-metal spacing script).
 
 <!-- results start -->
-The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 8dafa07 left in build/signoff/channel/spec/table.md. The last column, added by the same script from each row's bench, says what the figure was simulated on; the Status column is sign-off's own, which says "on the schematic" whenever a bench holds any schematic cell.
+The table below was copied by tools/results.py from the table that the CI run (.ci/run, make check, signoff run signoff/channel.toml) on a clean clone of commit 7b72d70 left in build/signoff/channel/spec/table.md. The last column, added by the same script from each row's bench, says what the figure was simulated on; the Status column is sign-off's own, which says "on the schematic" whenever a bench holds any schematic cell.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated on |
 |---|---|---|---|---|---|---|---|---|
-| Whole channel reads three rows, typical corner | at most 2 | 1.1111 | % | tt | 1.1111 | 1.1111 | met on the schematic | extracted OTA core, other cells schematic |
-| Whole channel reads three rows | at most 2 | 1.3827 | % | ff_hot | 0.93794 | 1.3827 | met on the schematic | extracted OTA core, other cells schematic |
-| Double-sampled gain error, 400 mV column step | at most 2 | 0.83235 | % | ff_hot | 0.61788 | 0.83235 | met on the schematic | extracted OTA core, other cells schematic |
-| Settling to 0.1 % of the final output after the amplify edge | at most 200 | 166.2 | ns | ff_hot | 137.1 | 166.2 | met on the schematic | extracted OTA core, other cells schematic |
-| Differential loop phase margin, gain 2, real load | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic | extracted OTA core, other cells schematic |
-| Output common mode 1 us after a 10 us rail ramp | at most 20 | 14.389 | mV | ss_cold | 1.9634 | 14.389 | met on the schematic | extracted OTA core, other cells schematic |
+| Whole channel reads three rows, typical corner | at most 2 | 1.1123 | % | tt | 1.1123 | 1.1123 | met on the schematic | extracted OTA core, other cells schematic |
+| Whole channel reads three rows | at most 2 | 1.3786 | % | ff_hot | 0.93744 | 1.3786 | met on the schematic | extracted OTA core, other cells schematic |
+| Double-sampled gain error, 400 mV column step | at most 2 | 0.83526 | % | ff_hot | 0.60756 | 0.83526 | met on the schematic | extracted OTA core, other cells schematic |
+| Settling to 0.1 % of the final output after the amplify edge | at most 200 | 166.3 | ns | ff_hot | 138.3 | 166.3 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop phase margin, gain 2, real load | at least 60 | 95.48 | deg | ff_hot | 95.48 | 97.45 | met on the schematic | extracted OTA core, other cells schematic |
+| Output common mode 1 us after a 10 us rail ramp | at most 20 | 14.386 | mV | ss_cold | 1.963 | 14.386 | met on the schematic | extracted OTA core, other cells schematic |
 | Column-referred noise at 85 C, .noise plus sampled kT/C | at most 300 | 304.8 | uV | ff_hot temp=85 | 247.5 | 304.8 | missed on the schematic | extracted OTA core, other cells schematic |
-| Power from both rails | at most 250 | 183.2 | uW | tt | 183.2 | 183.2 | met on the schematic | extracted OTA core, other cells schematic |
-| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00063731 |  | tt, sigma/mean of 30 samples | 0.00063731 | 0.00063731 | met on the schematic (stretch) | extracted OTA core, other cells schematic |
-| INL over full swing, share of full scale | at most 0.1 | 0.05729 | % | ff_hot | 0.01774 | 0.05729 | met on the schematic (stretch) | model, parameters from the extracted OTA core |
+| Power from both rails | at most 250 | 183.27 | uW | tt | 183.27 | 183.27 | met on the schematic | extracted OTA core, other cells schematic |
+| Column-to-column gain mismatch, sigma over mean | at most 0.002 | 0.00064345 |  | tt, sigma/mean of 30 samples | 0.00064345 | 0.00064345 | met on the schematic (stretch) | extracted OTA core, other cells schematic |
+| INL over full swing, share of full scale | at most 0.1 | 0.05914 | % | ff_hot | 0.01797 | 0.05914 | met on the schematic (stretch) | model, parameters from the extracted OTA core |
 | Differential DC gain, .ac over the published expression | at least 0.5, at most 2 | 0.8793 |  | ff_hot | 0.8793 | 0.9636 | met | extracted OTA core |
 | Unity-gain frequency, .ac over the published expression | at least 0.5, at most 2 | 0.813 |  | ff_hot | 0.813 | 0.8364 | met | extracted OTA core |
-| Common-mode loop phase margin | at least 45 | 54.54 | deg | ff_hot | 54.54 | 59.79 | met on the schematic | extracted OTA core, other cells schematic |
-| Model gain against transistor gain | at most 0.3 | 0.06314 | % | ff_hot | 0.06001 | 0.06314 | met on the schematic | model against a transistor read, extracted OTA core |
+| Common-mode loop phase margin | at least 45 | 54.57 | deg | ff_hot | 54.57 | 59.83 | met on the schematic | extracted OTA core, other cells schematic |
+| Model gain against transistor gain | at most 0.3 | 0.07669 | % | ss_cold | 0.05742 | 0.07669 | met on the schematic | model against a transistor read, extracted OTA core |
 | Self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus, with the model |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer after the OpenROAD flow |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 14.805 | ns | tt | 14.805 | 14.805 | met | sequencer after the OpenROAD flow |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met | sequencer after the OpenROAD flow |
-| Double-sampled gain error, 400 mV column step, core rail at 1.08 V | at most 2 | 1.1892 | % | ff_hot vdd=1.08 | 0.56608 | 1.1892 | met on the schematic | extracted OTA core, other cells schematic |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 14.575 | ns | tt | 14.575 | 14.575 | met | sequencer after the OpenROAD flow |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.2228 | ns | tt | 0.2228 | 0.2228 | met | sequencer after the OpenROAD flow |
+| Double-sampled gain error, 400 mV column step, core rail at 1.08 V | at most 2 | 1.1749 | % | ff_hot vdd=1.08 | 0.59866 | 1.1749 | met on the schematic | extracted OTA core, other cells schematic |
+| First two rows after an idle that lifted the held nodes to 1.2 V, read error over the 0.8 V span | at most 2 | 1.3829 | % | ff_hot | 0.93946 | 1.3829 | met on the schematic | extracted OTA core, other cells schematic |
+| Held common mode that the idle bench sets in the idle, before the clear cycle | at least 1.1 | 1.1942 | V | ff_hot | 1.1942 | 1.1969 | met on the schematic | extracted OTA core, other cells schematic |
 | Noise bench's own integration of a closed switch on cap_cmim, share of kT/C | at least 0.98, at most 1.02 | 0.9956 |  | ff_hot temp=85 | 0.9956 | 1 | met on the schematic | extracted OTA core, other cells schematic |
-| Settling to 0.1 % after the amplify edge with the core rail at 1.08 V | at most 200 | 335.7 | ns | ff_hot vdd=1.08 | 137.1 | 335.7 | missed on the schematic | extracted OTA core, other cells schematic |
+| Settling to 0.1 % after the amplify edge with the core rail at 1.08 V | at most 200 | 195.4 | ns | ff_hot vdd=1.08 | 138.3 | 195.4 | met on the schematic | extracted OTA core, other cells schematic |
 | OTA differential DC gain, outputs at vcm plus and minus 0.2 V | at least 60 | 58.518 | dB | ss_cold | 58.518 | 59.56 | missed | extracted OTA core |
 | Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V | at least 50 | 17.454 | mV | ff_hot | 17.454 | 55.643 | missed | extracted OTA core |
 | OTA differential DC gain, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 60 | 50.96 | dB | ff_hot vdd=1.08 | 50.96 | 63.187 | missed | extracted OTA core |
 | Least VDS - VDsat of M5 to M8, outputs at vcm plus and minus 0.2 V, vdd 1.08 and 1.32 V | at least 50 | -18.936 | mV | ff_hot vdd=1.08 | -18.936 | 69.825 | missed | extracted OTA core |
 | Differential loop phase margin in the reset configuration | at least 45 | 100.46 | deg | ff_hot | 100.46 | 109.19 | met on the schematic | extracted OTA core, other cells schematic |
 | Common-mode loop phase margin in the reset configuration | at least 45 | 71.57 | deg | ff_hot | 71.57 | 82.17 | met on the schematic | extracted OTA core, other cells schematic |
-| Differential loop crossover in the amplify configuration, outputs at vcm and at vcm plus and minus 0.2 V | at least 8.5 | 15.511 | MHz | tt | 15.511 | 16.352 | met on the schematic | extracted OTA core, other cells schematic |
-| Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C | at least 8.5 | 10.542 | MHz | ss_cold temp=85 | 10.542 | 23.584 | met on the schematic | extracted OTA core, other cells schematic |
-| Differential loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 60 | 95.47 | deg | ff_hot | 95.47 | 97.45 | met on the schematic | extracted OTA core, other cells schematic |
-| Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 60 | 93.89 | deg | ff_hot temp=-40 | 93.89 | 98.86 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop crossover in the amplify configuration, outputs at vcm and at vcm plus and minus 0.2 V | at least 8.5 | 15.493 | MHz | tt | 15.493 | 16.334 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop crossover in amplify, outputs at vcm and at both extremes, -40 and 85 C | at least 8.5 | 10.53 | MHz | ss_cold temp=85 | 10.53 | 23.556 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 60 | 95.48 | deg | ff_hot | 95.48 | 97.45 | met on the schematic | extracted OTA core, other cells schematic |
+| Differential loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 60 | 93.9 | deg | ff_hot temp=-40 | 93.9 | 98.87 | met on the schematic | extracted OTA core, other cells schematic |
 | Differential loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 100.46 | deg | ff_hot temp=85 | 100.46 | 110.34 | met on the schematic | extracted OTA core, other cells schematic |
-| Common-mode loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 45 | 54.54 | deg | ff_hot | 54.54 | 59.79 | met on the schematic | extracted OTA core, other cells schematic |
-| Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 45 | 48.79 | deg | ff_hot temp=-40 | 48.79 | 63.37 | met on the schematic | extracted OTA core, other cells schematic |
+| Common-mode loop phase margin, outputs at vcm and at vcm plus and minus 0.2 V | at least 45 | 54.57 | deg | ff_hot | 54.57 | 59.83 | met on the schematic | extracted OTA core, other cells schematic |
+| Common-mode loop phase margin, outputs at vcm and at both extremes, -40 and 85 C | at least 45 | 48.82 | deg | ff_hot temp=-40 | 48.82 | 63.4 | met on the schematic | extracted OTA core, other cells schematic |
 | Common-mode loop phase margin in the reset configuration, -40 and 85 C | at least 45 | 66.83 | deg | ff_hot temp=-40 | 66.83 | 82.17 | met on the schematic | extracted OTA core, other cells schematic |
-| Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V | at most 1 | 0.2398 |  | ff_hot | 0.2117 | 0.2398 | met on the schematic | schematic |
+| Worst R_on C of a switch near vcm over a tenth of its phase, 0.3 to 0.8 V | at most 1 | 0.4796 |  | ff_hot | 0.42341 | 0.4796 | met on the schematic | schematic |
 | Level shifter reaches both rails, pixel rail at both ends of its range | at least 1 | 1 |  | tt vddpix=2.97 | 1 | 1 | met on the schematic | schematic |
 | Level shifter delay, pixel rail at both ends of its range | at most 5 | 1.8595 | ns | ff_hot vddpix=2.97 | 1.417 | 1.8595 | met on the schematic | schematic |
 | Largest voltage across an sg13_lv device of the level shifter in transient | at most 1.32 | 1.3506 | V | ff_hot vddpix=2.97 | 1.1653 | 1.3506 | missed on the schematic | schematic |
-| Column movement in the last 20 ns before each sampling edge | at most 0.4 | 0.286 | mV | ss_cold | 0.182 | 0.286 | met on the schematic | extracted OTA core, other cells schematic |
+| Column movement in the last 20 ns before each sampling edge | at most 0.4 | 0.286 | mV | ss_cold | 0.181 | 0.286 | met on the schematic | extracted OTA core, other cells schematic |
 | Column at full scale with the hard reset | at least 1.2 | 1.3883 | V | ss_cold | 1.3883 | 2.0311 | met on the schematic | schematic |
 | Column voltage at which the sink current falls by 1% | at most 0.3 | 0.26857 | V | ff_hot | 0.19137 | 0.26857 | met on the schematic | schematic |
-| Largest cascode-gate step from the end of the refresh to 15 ns after ota_rst opens | at most 5 | 69.981 | mV | ff_hot | 38.798 | 69.981 | missed on the schematic | extracted OTA core, other cells schematic |
-| Largest cascode-gate step after ota_rst opens, core rail at 1.08 V | at most 5 | 47.135 | mV | tt vdd=1.08 | 38.798 | 47.135 | missed on the schematic | extracted OTA core, other cells schematic |
-| Time for every cascode gate to come within 1 mV of its refreshed level after amplify | at most 124 | 283.69 | ns | ff_hot | 208.88 | 283.69 | missed on the schematic | extracted OTA core, other cells schematic |
-| Time for every cascode gate to come within 1 mV of its refreshed level, core rail at 1.08 V | at most 124 | 253.39 | ns | ff_hot vdd=1.08 | 191.56 | 253.39 | missed on the schematic | extracted OTA core, other cells schematic |
+| Largest cascode-gate step from the end of the refresh to 15 ns after ota_rst opens | at most 5 | 70.047 | mV | ff_hot | 38.986 | 70.047 | missed on the schematic | extracted OTA core, other cells schematic |
+| Largest cascode-gate step after ota_rst opens, core rail at 1.08 V | at most 5 | 47.307 | mV | tt vdd=1.08 | 38.986 | 47.307 | missed on the schematic | extracted OTA core, other cells schematic |
+| Time for every cascode gate to come within 1 mV of its refreshed level after amplify | at most 124 | 282.03 | ns | ff_hot | 208.39 | 282.03 | missed on the schematic | extracted OTA core, other cells schematic |
+| Time for every cascode gate to come within 1 mV of its refreshed level, core rail at 1.08 V | at most 124 | 250.18 | ns | ff_hot vdd=1.08 | 190.14 | 250.18 | missed on the schematic | extracted OTA core, other cells schematic |
 <!-- results end -->
 
 The sequencer rows come from Icarus and the OpenROAD flow, not from ngspice.
@@ -146,10 +148,11 @@ make check                          # the test command: pytest, then signoff run
 
 `.ci/run` installs the packages that it uses, builds everything from source
 and runs `make check`, then prints `signoff/pending`. On an 8-core machine
-the whole run of commit 8dafa07 took 2159 s, of which the channel's rows
-took 1907 s, its three planted faults 214 s (the feedback-unit slip is read
-by the gain bench at 1.08 V) and the drawn core's configuration about
-23 s.
+the run of commit 7b72d70 took about 2640 s, of which the channel's rows
+took 2362 s and its planted faults 235 s (the feedback-unit slip is read by
+the gain bench at 1.08 V). That run failed only at the planted counter
+fault, whose patch no longer applied to the changed sequencer; the patch
+has been mended since.
 
 The leaf cells are drawn xschem schematics in `xschem/`, and `make
 netlists` writes their SPICE netlists into `build/netlists/`. They replaced
