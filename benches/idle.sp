@@ -54,7 +54,7 @@ xline     line_far   col      0   column_line
 * Held nodes where an idle leaves them
 * ---------------------------------------------------------------------------
 * Leakage of the hold switches' wells lifts floating held nodes during an
-* idle, past 1.1 V within a second at 85 C. Two kit switches put both nodes
+* idle, past 1.1 V in about 0.1 s at ff_hot. Two kit switches put both nodes
 * at 1.2 V in the first 22 cycles of the idle, after the dummy row's hold
 * and before the clear cycle, where nothing in the channel drives them.
 vlift     lift_src   0        1.2

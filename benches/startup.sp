@@ -4,8 +4,8 @@
 * ---------------------------------------------------------------------------
 * Both rails and vcm rise together from 0 in 10 us, ota_rst and hold_rst
 * follow the core rail as the sequencer's reset holds them, and every other
-* phase stays low. The core has a supply of its own so
-* that its current can be read, across its 1 Ohm, at the end of the run.
+* phase stays low. The core has a supply of its own so that its current can
+* be read, across its 1 Ohm, at the end of the run.
 
 * ---------------------------------------------------------------------------
 * Rails, references and phases

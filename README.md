@@ -148,11 +148,10 @@ make check                          # the test command: pytest, then signoff run
 
 `.ci/run` installs the packages that it uses, builds everything from source
 and runs `make check`, then prints `signoff/pending`. On an 8-core machine
-the run of commit 7b72d70 took about 2640 s, of which the channel's rows
-took 2362 s and its planted faults 235 s (the feedback-unit slip is read by
-the gain bench at 1.08 V). That run failed only at the planted counter
-fault, whose patch no longer applied to the changed sequencer; the patch
-has been mended since.
+the whole run of commit 389f084 took 2784 s, of which the channel's rows
+took 2455 s, its three planted faults 291 s (the feedback-unit slip is read
+by the gain bench at 1.08 V) and the drawn core's configuration about
+25 s. Its figures are the same as those of the run named above the table.
 
 The leaf cells are drawn xschem schematics in `xschem/`, and `make
 netlists` writes their SPICE netlists into `build/netlists/`. They replaced
