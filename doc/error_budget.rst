@@ -48,9 +48,10 @@ amplify edge. At ss_cold the time is split into 40 ns of slewing, 150 ns of
 linear settling and 10 ns for the switches. The hold capacitors are shorted
 in cycle 31, so every amplify phase starts from zero and never from the
 previous row, and they are tied to vcm in idle, so the common mode that it
-starts from does not depend on how long the channel idled. Linear settling to 0.1% at 60 degrees of margin takes about
-15% longer than a single pole predicts, so the loop targets 70 degrees and
-a crossover of at least 8.5 MHz at ss_cold.
+starts from does not depend on how long the channel idled. Linear settling
+to 0.1% at 60 degrees of margin takes about 15% longer than a single pole
+predicts, so the loop targets 70 degrees and a crossover of at least
+8.5 MHz at ss_cold.
 
 .. list-table::
    :header-rows: 1

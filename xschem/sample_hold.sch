@@ -292,6 +292,7 @@ C {lab_pin.sym} -740 700 0 0 {name=l51 lab=park_on}
 C {lab_pin.sym} -740 760 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} -540 700 0 0 {name=l53 lab=park_off}
 C {lab_pin.sym} -540 760 0 0 {name=l54 lab=vss}
+T {wire-load estimates, park lines} -680 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -480 0 0 {name=M7
 l=0.45u
 w=2u

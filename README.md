@@ -167,13 +167,13 @@ ramped in 100 ns. The whole-channel bench reads a dummy row at 5 us and its
 three measured rows from 6 us, because the column sink's filtered mirror is
 within 3% of its current only after about 6 us at ss_cold, and the first
 row after power-up starts from discharged sampling plates. The settling
-bench likewise reads a dummy row at 3 us and weighs the dark and
-full-scale rows after it. The idle bench reads a dummy row, idles for 2 us,
-lifts both held nodes to 1.2 V early in the idle, where well leakage takes
-floating nodes in a long one, and then reads a dark and a full-scale row. The sequencer
-runs in ngspice through d_cosim on Icarus, and every phase reaches the
-analog cells through kit standard cells and the channel's own level
-shifters.
+bench likewise reads a dummy row at 3 us and weighs the dark and full-scale
+rows after it. The idle bench reads a dummy row, idles for 2 us, lifts both
+held nodes to 1.2 V early in the idle, as well leakage would lift floating
+nodes in a long idle, and then reads a dark and a full-scale row. The
+sequencer runs in ngspice through d_cosim on Icarus, and every phase
+reaches the analog cells through kit standard cells and the channel's own
+level shifters.
 
 The crossings are set in `signoff/crossings/crossings.toml`, and their
 record is in `doc/crossings.rst`.
